@@ -1,0 +1,46 @@
+* ==============================================================================
+* macro.spice  Macro in its bench surroundings
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+Xdut  inp inn outp outn hg pd code3 code2 code1 code0 trim2 trim1 trim0
++     vdd 0 ophrys_tank
+
+* The stability bench lifts the source and the load off the pins through these
+.param c_couple=100p r_mixer=2k c_mixer=100f
+
+* ------------------------------------------------------------------------------
+* Source balun
+* ------------------------------------------------------------------------------
+* Node s carries the differential source EMF. The 50 Ohm source resistors sit
+* at 290 K at every corner, so .noise gives the noise figure as defined.
+Ebalp   emfp  0     s  0   0.5
+Ebaln   emfn  0     s  0  -0.5
+Rsrcp   emfp  srcp  50  temp=16.85
+Rsrcn   emfn  srcn  50  temp=16.85
+Ccplp   srcp  inp   {c_couple}
+Ccpln   srcn  inn   {c_couple}
+
+* ------------------------------------------------------------------------------
+* Mixer load
+* ------------------------------------------------------------------------------
+Rmixp   outp  vdd   {r_mixer}
+Rmixn   outn  vdd   {r_mixer}
+Cmixp   outp  vdd   {c_mixer}
+Cmixn   outn  vdd   {c_mixer}
+
+* ------------------------------------------------------------------------------
+* Control pins
+* ------------------------------------------------------------------------------
+* Each pin is driven through 1 kOhm from a node of the same name with a d_
+Rhg     d_hg     hg     1k
+Rpd     d_pd     pd     1k
+Rcode3  d_code3  code3  1k
+Rcode2  d_code2  code2  1k
+Rcode1  d_code1  code1  1k
+Rcode0  d_code0  code0  1k
+Rtrim2  d_trim2  trim2  1k
+Rtrim1  d_trim1  trim1  1k
+Rtrim0  d_trim0  trim0  1k

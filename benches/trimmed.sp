@@ -1,0 +1,47 @@
+* ==============================================================================
+* trimmed.sp  Band gain, match, noise and low gain after trim
+* ==============================================================================
+
+.include ../cells/ophrys_tank.spice
+.include fixture.spice
+.options sparse
+.include trim_sweep.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* High-gain band
+ac lin 16 2.405g 2.48g
+let gain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+let gain_min_db = vecmin(gain)
+let gain_max_db = vecmax(gain)
+print gain_min_db gain_max_db
+
+* Differential input impedance at the pins
+let current = ((v(emfp) - v(srcp)) - (v(emfn) - v(srcn))) / 100
+let impedance = (v(inp) - v(inn)) / current
+let zin_re = real(impedance)
+let zin_im = imag(impedance)
+wrdata zin.txt zin_re zin_im
+
+* Gate drive at 2.44 GHz
+ac lin 1 2.44g 2.44g
+let gate_drive = mag((v(xdut.xcore.gp) - v(inp)) / v(inp))
+let gain_mid_db = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+print gate_drive gain_mid_db
+
+* Noise referred to the source EMF
+noise v(outp, outn) vsig lin 3 2.43g 2.45g
+setplot previous
+wrdata noise.txt inoise_spectrum
+
+* Low gain at the high-gain code
+alterparam hg = 0
+reset
+ac lin 1 2.44g 2.44g
+let gain_low_db = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+print gain_low_db
+.endc
+
+.end

@@ -1,0 +1,49 @@
+* ==============================================================================
+* tune.sp  Tank frequency of every code
+* ==============================================================================
+
+.include ../cells/ophrys_tank.spice
+.include fixture.spice
+
+* The peak of each code comes from a 5 MHz sweep, then a parabola through three
+* points 2 MHz apart around the largest reading.
+.control
+let freqs = vector(16)
+let code = 0
+while code < 16
+  alterparam code = $&code
+  reset
+  ac lin 201 2.0g 3.0g
+  let gain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+  let peak = vecmax(real(frequency) * (gain ge vecmax(gain)))
+  set peak_freq = "$&peak"
+  let low = peak - 2e6
+  let high = peak + 2e6
+  ac lin 3 $&low $&high
+  let fine = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+  let curvature = fine[0] - 2 * fine[1] + fine[2]
+  let freqs[code] = $peak_freq + 2e6 * (fine[0] - fine[2]) / (2 * curvature)
+  let code = code + 1
+end
+
+* Span and steps
+let steps = freqs[0,14] - freqs[1,15]
+let span_pct = 100 * (freqs[0] - freqs[15]) / (freqs[0] + freqs[15])
+let step_min_mhz = vecmin(steps) / 1e6
+let step_max_mhz = vecmax(steps) / 1e6
+let fc_mid_error_mhz = abs(freqs[8] - 2.4425e9) / 1e6
+let f0_ghz = freqs[0] / 1e9
+let f8_ghz = freqs[8] / 1e9
+let f15_ghz = freqs[15] / 1e9
+print span_pct step_min_mhz step_max_mhz fc_mid_error_mhz f0_ghz f8_ghz f15_ghz
+
+* Effective capacitance of each bit, per side, from the code 0 tank
+let c_code = 1 / ((2 * pi * freqs) ^ 2 * 4e-9)
+let bit0_ff = (c_code[1] - c_code[0]) * 1e15
+let bit1_ff = (c_code[2] - c_code[0]) * 1e15
+let bit2_ff = (c_code[4] - c_code[0]) * 1e15
+let bit3_ff = (c_code[8] - c_code[0]) * 1e15
+print bit0_ff bit1_ff bit2_ff bit3_ff
+.endc
+
+.end

@@ -1,0 +1,301 @@
+# ==============================================================================
+# post.py  Figures from ngspice bench data files
+# ==============================================================================
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import scipy.constants
+import scipy.fft
+import scipy.interpolate
+import skrf
+
+MID_HZ = 2.44e9
+
+
+class PostError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+def load_table(path, names, minimum_rows=1):
+    """Read a wrdata file (one header line, then rows) into one array per name.
+
+    The columns are taken by position, so the file must hold exactly
+    len(names) columns.  A numeric first line is read as data.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"{path}: cannot read ({error})") from None
+
+    rows = []
+    header_seen = False
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            if rows or header_seen:
+                raise PostError(f"{path}:{number}: not a row of numbers") from None
+            header_seen = True
+
+    if not rows:
+        raise PostError(f"{path}: no data rows")
+    widths = {len(row) for row in rows}
+    if len(widths) > 1:
+        raise PostError(f"{path}: rows differ in length {sorted(widths)}")
+    width = widths.pop()
+    if width < len(names):
+        missing = ", ".join(names[width:])
+        raise PostError(f"{path}: missing column(s) {missing}")
+    if width > len(names):
+        raise PostError(f"{path}: {width} columns, expected {len(names)} ({' '.join(names)})")
+    if len(rows) < minimum_rows:
+        raise PostError(f"{path}: {len(rows)} row(s), at least {minimum_rows} needed")
+
+    data = np.array(rows, dtype=float)
+    for index, name in enumerate(names):
+        bad = ~np.isfinite(data[:, index])
+        if bad.any():
+            raise PostError(f"{path}: column {name} is not finite in {bad.sum()} row(s)")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def check_increasing(path, name, values):
+    if np.any(np.diff(values) <= 0):
+        raise PostError(f"{path}: column {name} is not strictly increasing")
+
+
+# ------------------------------------------------------------------------------
+# Two-tone IIP3
+# ------------------------------------------------------------------------------
+
+def tone_amplitudes(time, signal, frequencies, start, stop):
+    """Peak amplitudes (V) at the given frequencies over [start, stop].
+
+    Every frequency must complete a whole number of periods in the window.
+    """
+    if not stop > start:
+        raise PostError(f"window [{start:g}, {stop:g}] is empty")
+    span = stop - start
+
+    # wrdata rounds time to nine digits, so an edge on the final point may
+    # miss it by a femtosecond
+    slack = 1e-6 * span
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise PostError(f"window [{start:g}, {stop:g}] s lies outside the record "
+                        f"[{time[0]:g}, {time[-1]:g}] s")
+
+    bins = []
+    for frequency in frequencies:
+        cycles = frequency * span
+        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6:
+            raise PostError(f"{frequency:g} Hz does not fit a whole number of periods "
+                            f"in {span:g} s")
+        bins.append(int(round(cycles)))
+
+    # Nyquist for the third harmonics
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    needed = 6 * max(bins)
+    if inside < needed:
+        raise PostError(f"{inside} points in the window, at least {needed} needed")
+
+    # uniform resampling
+    first = max(np.searchsorted(time, start) - 2, 0)
+    last = min(np.searchsorted(time, stop) + 2, len(time))
+    spline = scipy.interpolate.CubicSpline(time[first:last], signal[first:last])
+    count = 1 << math.ceil(math.log2(inside))
+    grid = start + span * np.arange(count) / count
+    spectrum = scipy.fft.rfft(spline(grid))
+
+    return np.array([2 * abs(spectrum[index]) / count for index in bins])
+
+
+def measure_iip3(path, f1, f2, pin_dbm, start, stop):
+    table = load_table(path, ("time", "v_out"), minimum_rows=2)
+    time, vout = table["time"], table["v_out"]
+    if np.any(np.diff(time) < 0):
+        raise PostError(f"{path}: column time runs backwards")
+
+    # Steps under a femtosecond print as a repeated time, and only the first
+    # row of each is kept.
+    time, first = np.unique(time, return_index=True)
+    vout = vout[first]
+    if len(time) < 2:
+        raise PostError(f"{path}: fewer than 2 distinct times")
+
+    low, high = 2 * f1 - f2, 2 * f2 - f1
+    if f1 == f2 or low <= 0:
+        raise PostError(f"tones {f1:g} and {f2:g} Hz give no usable IM3 products")
+    amplitudes = tone_amplitudes(time, vout, (f1, f2, low, high), start, stop)
+    if np.any(amplitudes[2:] == 0):
+        raise PostError(f"{path}: no IM3 product in the record")
+
+    with np.errstate(divide="ignore"):
+        levels = 20 * np.log10(amplitudes)
+    fund_dbv = levels[:2].mean()
+    im3_dbv = levels[2:].mean()
+    return {
+        "iip3_dbm":       pin_dbm + (fund_dbv - im3_dbv) / 2,
+        "iip3_worst_dbm": pin_dbm + (fund_dbv - levels[2:].max()) / 2,
+        "fund_dbv":       fund_dbv,
+        "im3_dbv":        im3_dbv,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Input match
+# ------------------------------------------------------------------------------
+
+def measure_s11(path, z0, mid_hz=MID_HZ):
+    table = load_table(path, ("frequency", "re_zin", "im_zin"))
+    zin = table["re_zin"] + 1j * table["im_zin"]
+    s11 = skrf.network.z2s(zin.reshape(-1, 1, 1), z0=z0)[:, 0, 0]
+
+    # a perfect match reads -inf dB
+    with np.errstate(divide="ignore"):
+        s11_db = 20 * np.log10(np.abs(s11))
+    middle = np.argmin(np.abs(table["frequency"] - mid_hz))
+    return {
+        "s11_max_db": s11_db.max(),
+        "s11_mid_db": s11_db[middle],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------------------
+
+def measure_nf(path, r_source, t0, at_hz):
+    table = load_table(path, ("frequency", "inoise"), minimum_rows=2)
+    frequency, density = table["frequency"], table["inoise"]
+    check_increasing(path, "frequency", frequency)
+    if np.any(density <= 0):
+        raise PostError(f"{path}: column inoise is not positive")
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise PostError(f"{at_hz:g} Hz lies outside the file "
+                        f"[{frequency[0]:g}, {frequency[-1]:g}] Hz")
+
+    power = np.interp(at_hz, frequency, density**2)
+    source = 4 * scipy.constants.k * t0 * r_source
+    return {"nf_db": 10 * np.log10(power / source)}
+
+
+# ------------------------------------------------------------------------------
+# Edwards-Sinsky stability
+# ------------------------------------------------------------------------------
+
+Y_COLUMNS = ("frequency",
+             "re_y11", "im_y11", "re_y12", "im_y12",
+             "re_y21", "im_y21", "re_y22", "im_y22")
+
+
+def edwards_sinsky(s):
+    """Return mu and mu' (ports swapped) for an array of 2x2 S-matrices."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    coupling = np.abs(s12 * s21)
+    mu = (1 - np.abs(s11)**2) / (np.abs(s22 - np.conj(s11) * delta) + coupling)
+    mu_prime = (1 - np.abs(s22)**2) / (np.abs(s11 - np.conj(s22) * delta) + coupling)
+    return mu, mu_prime
+
+
+def measure_mu(paths, z0):
+    frequencies, worst = [], []
+    for path in paths:
+        table = load_table(path, Y_COLUMNS)
+        y = np.empty((len(table["frequency"]), 2, 2), dtype=complex)
+        for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)):
+            name = f"y{row + 1}{column + 1}"
+            y[:, row, column] = table[f"re_{name}"] + 1j * table[f"im_{name}"]
+        s = skrf.network.y2s(y, z0=z0)
+
+        # a lossless matched isolator divides by zero
+        with np.errstate(divide="ignore", invalid="ignore"):
+            mu, mu_prime = edwards_sinsky(s)
+        least = np.minimum(mu, mu_prime)
+        if np.any(np.isnan(least)):
+            raise PostError(f"{path}: mu is undefined in some rows")
+        frequencies.append(table["frequency"])
+        worst.append(least)
+
+    frequencies = np.concatenate(frequencies)
+    worst = np.concatenate(worst)
+    index = np.argmin(worst)
+    return {
+        "mu_min":        worst[index],
+        "mu_min_at_ghz": frequencies[index] / 1e9,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m ophrys.post")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+
+    iip3 = kinds.add_parser("iip3")
+    iip3.add_argument("file")
+    iip3.add_argument("--f1", type=float, default=2.440e9)
+    iip3.add_argument("--f2", type=float, default=2.445e9)
+    iip3.add_argument("--pin-dbm", type=float, default=-25.0)
+    iip3.add_argument("--start", type=float, required=True)
+    iip3.add_argument("--stop", type=float, required=True)
+
+    s11 = kinds.add_parser("s11")
+    s11.add_argument("file")
+    s11.add_argument("--z0", type=float, default=100.0)
+    s11.add_argument("--mid", type=float, default=MID_HZ)
+
+    nf = kinds.add_parser("nf")
+    nf.add_argument("file")
+    nf.add_argument("--r-source", type=float, default=100.0)
+    nf.add_argument("--t0", type=float, default=290.0)
+    nf.add_argument("--at", type=float, default=MID_HZ)
+
+    mu = kinds.add_parser("mu")
+    mu.add_argument("file", nargs="+")
+    mu.add_argument("--z0", type=float, default=100.0)
+
+    return parser.parse_args(argv)
+
+
+def run(arguments):
+    if arguments.kind == "iip3":
+        return measure_iip3(arguments.file, arguments.f1, arguments.f2,
+                            arguments.pin_dbm, arguments.start, arguments.stop)
+    if arguments.kind == "s11":
+        return measure_s11(arguments.file, arguments.z0, arguments.mid)
+    if arguments.kind == "nf":
+        return measure_nf(arguments.file, arguments.r_source, arguments.t0, arguments.at)
+    return measure_mu(arguments.file, arguments.z0)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        figures = run(arguments)
+    except PostError as error:
+        print(f"post {arguments.kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
