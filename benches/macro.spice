@@ -8,7 +8,7 @@
 Xdut  inp inn outp outn hg pd code3 code2 code1 code0 trim2 trim1 trim0
 +     vdd 0 ophrys_tank
 
-* The stability bench lifts the source and the load off the pins through these
+* The stability bench lifts the source off the pins through c_couple
 .param c_couple=100p r_mixer=2k c_mixer=100f
 
 * ------------------------------------------------------------------------------

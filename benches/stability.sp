@@ -32,11 +32,10 @@ let case_hg[1] = 1
 let case_hg[2] = 1
 let case_hg[3] = 0
 
-* The source and the mixer are lifted off the pins, so the two-port is the macro
+* The source is lifted off the input pins. The mixer input stays on the outputs,
+* because the macro never runs without it.
 alterparam ac_src = 0
 alterparam c_couple = 1e-18
-alterparam r_mixer = 1e15
-alterparam c_mixer = 1e-18
 
 let index = 0
 foreach case_file y_hg_code0.txt y_hg_code15.txt y_hg_trim.txt y_lg_trim.txt

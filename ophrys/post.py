@@ -293,7 +293,8 @@ def main(argv=None):
         print(f"post {arguments.kind}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        # Seven digits, so a figure just under its limit never prints as the limit
+        print(f"{name} = {value:.7g}")
     return 0
 
 

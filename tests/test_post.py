@@ -408,7 +408,7 @@ def test_module_entry():
     done = subprocess.run([sys.executable, "-m", "ophrys.post", "s11", str(path)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.splitlines() == ["s11_max_db = -9.5424", "s11_mid_db = -9.5424"]
+    assert done.stdout.splitlines() == ["s11_max_db = -9.542425", "s11_mid_db = -9.542425"]
 
     done = subprocess.run([sys.executable, "-m", "ophrys.post", "nf", str(CASES / "absent.txt")],
                           cwd=ROOT, capture_output=True, text=True)
