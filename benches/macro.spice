@@ -8,20 +8,9 @@
 Xdut  inp inn outp outn hg pd code3 code2 code1 code0 trim2 trim1 trim0
 +     vdd 0 ophrys_tank
 
-* The stability bench lifts the source off the pins through c_couple
-.param c_couple=100p r_mixer=2k c_mixer=100f
+.include balun.spice
 
-* ------------------------------------------------------------------------------
-* Source balun
-* ------------------------------------------------------------------------------
-* Node s carries the differential source EMF. The 50 Ohm source resistors sit
-* at 290 K at every corner, so .noise gives the noise figure as defined.
-Ebalp   emfp  0     s  0   0.5
-Ebaln   emfn  0     s  0  -0.5
-Rsrcp   emfp  srcp  50  temp=16.85
-Rsrcn   emfn  srcn  50  temp=16.85
-Ccplp   srcp  inp   {c_couple}
-Ccpln   srcn  inn   {c_couple}
+.param r_mixer=2k c_mixer=100f
 
 * ------------------------------------------------------------------------------
 * Mixer load
