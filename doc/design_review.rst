@@ -5,7 +5,7 @@ ophrys-tank design review
 1 Findings
 ==========
 
-The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit 6f6b6ce (schematic).
+The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic).
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ ophrys-tank results
 1 Conditions
 ============
 
-Every figure below comes from the schematic of ``ophrys_core`` with its estimated wire loads, inside the macro with its two lumped coils, in the run ``signoff run signoff/ophrys_tank.toml`` on commit 6f6b6ce. The source is 50 Ohm a side through the bench balun and 100 pF coupling capacitors, the outputs drive 2 kOhm in parallel with 100 fF to vdd, and the control pins are driven through 1 kOhm. The bias trim is held at code 4 and the tank code is the one that each bench finds by the exhaustive trim.
+Every figure below comes from the schematic of ``ophrys_core`` with its estimated wire loads, inside the macro with its two lumped coils, in the run ``signoff run signoff/ophrys_tank.toml`` on commit ac08168. The source is 50 Ohm a side through the bench balun and 100 pF coupling capacitors, the outputs drive 2 kOhm in parallel with 100 fF to vdd, and the control pins are driven through 1 kOhm. The bias trim is held at code 4 and the tank code is the one that each bench finds by the exhaustive trim.
 
 The corners are the ones locked for the project.
 
@@ -28,7 +28,7 @@ Figure                      Limit           tt      ss_hot  ss_cold  ff_cold  Un
 ==========================  ==============  ======  ======  =======  =======  =====
 Gain in band, after trim    >= 14           19.53   19.54   18.83    21.38    dB
 S11 in band                 <= -9           -15.34  -15.47  -16.90   -12.54   dB
-Noise figure at 2.44 GHz    <= 5.5          4.68    5.40    4.16     3.84     dB
+Noise figure at 2.44 GHz    <= 5.5          4.54    5.28    4.00     3.67     dB
 Low-gain gain               -4 to +2        -1.70   -3.20   -3.22    0.35     dB
 IIP3                        >= -12          0.52    -0.50   -3.68    -0.20    dBm
 Trim code error             <= 1            0       0       0        1        steps
@@ -41,7 +41,7 @@ Least mu                    >= 1            1.0087  1.0050  1.0048   1.0108
 Current in power-down       <= 1            0.0027  0.0051  0.0006   0.0014   uA
 ==========================  ==============  ======  ======  =======  =======  =====
 
-Supply power in high gain is 4.80 mW at tt, against 10 mW. The noise figure stretch row (4 dB at tt) reads 4.68 dB and is not met. The centre frequency of code 8 lies 56.2 MHz below 2.4425 GHz at tt, inside the 100 MHz stretch limit.
+Supply power in high gain is 4.80 mW at tt, against 10 mW. The noise figure stretch row (4 dB at tt) reads 4.54 dB and is not met. The centre frequency of code 8 lies 56.2 MHz below 2.4425 GHz at tt, inside the 100 MHz stretch limit.
 
 With mismatch of the pair, sinks and bank at tt, the least step over 20 samples is 21.43 MHz and the greatest 34.41 MHz, and the least in-band gain over 10 samples is 19.09 dB.
 

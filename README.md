@@ -35,13 +35,13 @@ The macro has the pins below. Control pins are static CMOS levels at vdd.
 
 ## 2 Results at the typical corner
 
-The figures below come from the schematic (no layout has been drawn yet), from the run `signoff run signoff/ophrys_tank.toml` on commit 6f6b6ce, at tt (1.80 V, 27 C), with the trim code found by each bench. Worst figures over the four corners of that run are in `doc/results.rst`.
+The figures below come from the schematic (no layout has been drawn yet), from the run `signoff run signoff/ophrys_tank.toml` on commit ac08168, at tt (1.80 V, 27 C), with the trim code found by each bench. Worst figures over the four corners of that run are in `doc/results.rst`.
 
 | Figure | Limit | tt | Unit | Bench |
 |---|---|---|---|---|
 | High-gain gain, least over 2.405 to 2.480 GHz, after trim | >= 14 | 19.53 | dB | trimmed |
 | S11, greatest over the band, high gain | <= -9 | -15.34 | dB | trimmed |
-| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch) | 4.68 | dB | trimmed |
+| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch) | 4.54 | dB | trimmed |
 | Low-gain gain at 2.44 GHz | -4 to +2 | -1.70 | dB | trimmed |
 | Gate drive \|v(gp) - v(inp)\| / \|v(inp)\| at 2.44 GHz | design target >= 1.6 | 1.66 | | trimmed |
 | IIP3, tones at 2.440 and 2.445 GHz | >= -12 | 0.52 | dBm | iip3 |
