@@ -6,7 +6,9 @@
 .include fixture.spice
 
 * The peak of each code comes from a 5 MHz sweep, then a parabola through three
-* points 2 MHz apart around the largest reading.
+* points 2 MHz apart around the largest reading. Every point of both sweeps has
+* four significant digits in Hz, because ngspice expands $& and set to about
+* that many.
 .control
 let freqs = vector(16)
 let code = 0
