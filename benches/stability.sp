@@ -48,14 +48,14 @@ foreach case_file y_hg_code0.txt y_hg_code15.txt y_hg_trim.txt y_lg_trim.txt
   alterparam drive_in = 1
   alterparam drive_out = 0
   reset
-  ac dec 50 0.1g 10g
+  ac dec 50 0.1g 20g
   set first = $curplot
   let z11 = v(inp) - v(inn)
   let z21 = v(outp) - v(outn)
   alterparam drive_in = 0
   alterparam drive_out = 1
   reset
-  ac dec 50 0.1g 10g
+  ac dec 50 0.1g 20g
   let z11 = {$first}.z11
   let z21 = {$first}.z21
   let z12 = v(inp) - v(inn)

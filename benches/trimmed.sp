@@ -25,16 +25,23 @@ let zin_re = real(impedance)
 let zin_im = imag(impedance)
 wrdata zin.txt zin_re zin_im
 
-* Gate drive at 2.44 GHz
+* Gate drive and output balance at 2.44 GHz
 ac lin 1 2.44g 2.44g
 let gate_drive = mag((v(xdut.xcore.gp) - v(inp)) / v(inp))
 let gain_mid_db = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
-print gate_drive gain_mid_db
+let output_cm_ratio = mag((v(outp) + v(outn)) / 2 / (v(outp) - v(outn)))
+print gate_drive gain_mid_db output_cm_ratio
 
-* Noise referred to the source EMF
+* Noise referred to the source EMF, with the mixer model noisy and quiet
 noise v(outp, outn) vsig lin 3 2.43g 2.45g
 setplot previous
 wrdata noise.txt inoise_spectrum
+alterparam mixer_noisy = 0
+reset
+noise v(outp, outn) vsig lin 3 2.43g 2.45g
+setplot previous
+wrdata noise_twoport.txt inoise_spectrum
+alterparam mixer_noisy = 1
 
 * Low gain at the high-gain code
 alterparam hg = 0

@@ -9,6 +9,10 @@
 XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.62  l=3.62
 * 28 fF leaves a 24 fF step per side once the off switch is in series
 .ends
+* Every unit has its top plate on the switch node, or on mid in the fixed
+* tank, in both halves. The met3 bottom plate and its substrate
+* capacitance then sit on the outputs, where they add to the fixed
+* capacitance rather than to the off capacitance of a bit.
 
 .subckt bank outp outn code3 code2 code1 code0 vdd vss
 
@@ -58,22 +62,22 @@ XMg3p  gate3  hold3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * Bit 3
 * ------------------------------------------------------------------------------
-Xu3p1  outp    left3  bank_unit
-Xu3p2  outp    left3  bank_unit
-Xu3p3  outp    left3  bank_unit
-Xu3p4  outp    left3  bank_unit
-Xu3p5  outp    left3  bank_unit
-Xu3p6  outp    left3  bank_unit
-Xu3p7  outp    left3  bank_unit
-Xu3p8  outp    left3  bank_unit
-Xu3n1  right3  outn   bank_unit
-Xu3n2  right3  outn   bank_unit
-Xu3n3  right3  outn   bank_unit
-Xu3n4  right3  outn   bank_unit
-Xu3n5  right3  outn   bank_unit
-Xu3n6  right3  outn   bank_unit
-Xu3n7  right3  outn   bank_unit
-Xu3n8  right3  outn   bank_unit
+Xu3p1  left3   outp  bank_unit
+Xu3p2  left3   outp  bank_unit
+Xu3p3  left3   outp  bank_unit
+Xu3p4  left3   outp  bank_unit
+Xu3p5  left3   outp  bank_unit
+Xu3p6  left3   outp  bank_unit
+Xu3p7  left3   outp  bank_unit
+Xu3p8  left3   outp  bank_unit
+Xu3n1  right3  outn  bank_unit
+Xu3n2  right3  outn  bank_unit
+Xu3n3  right3  outn  bank_unit
+Xu3n4  right3  outn  bank_unit
+Xu3n5  right3  outn  bank_unit
+Xu3n6  right3  outn  bank_unit
+Xu3n7  right3  outn  bank_unit
+Xu3n8  right3  outn  bank_unit
 
 XMs3_1  left3  gate3  right3  vss  sky130_fd_pr__nfet_01v8  w=7  l=0.15  nf=3
 +       ad=1.353  as=1.353  pd=10.493  ps=10.493
@@ -103,14 +107,14 @@ XRr3  right3  hold3  vss  sky130_fd_pr__res_high_po  w=0.35  l=400
 * ------------------------------------------------------------------------------
 * Bit 2
 * ------------------------------------------------------------------------------
-Xu2p1  outp    left2  bank_unit
-Xu2p2  outp    left2  bank_unit
-Xu2p3  outp    left2  bank_unit
-Xu2p4  outp    left2  bank_unit
-Xu2n1  right2  outn   bank_unit
-Xu2n2  right2  outn   bank_unit
-Xu2n3  right2  outn   bank_unit
-Xu2n4  right2  outn   bank_unit
+Xu2p1  left2   outp  bank_unit
+Xu2p2  left2   outp  bank_unit
+Xu2p3  left2   outp  bank_unit
+Xu2p4  left2   outp  bank_unit
+Xu2n1  right2  outn  bank_unit
+Xu2n2  right2  outn  bank_unit
+Xu2n3  right2  outn  bank_unit
+Xu2n4  right2  outn  bank_unit
 
 XMs2_1  left2  gate2  right2  vss  sky130_fd_pr__nfet_01v8  w=7  l=0.15  nf=3
 +       ad=1.353  as=1.353  pd=10.493  ps=10.493
@@ -127,10 +131,10 @@ XRr2  right2  hold2  vss  sky130_fd_pr__res_high_po  w=0.35  l=200
 * ------------------------------------------------------------------------------
 * Bit 1
 * ------------------------------------------------------------------------------
-Xu1p1  outp    left1  bank_unit
-Xu1p2  outp    left1  bank_unit
-Xu1n1  right1  outn   bank_unit
-Xu1n2  right1  outn   bank_unit
+Xu1p1  left1   outp  bank_unit
+Xu1p2  left1   outp  bank_unit
+Xu1n1  right1  outn  bank_unit
+Xu1n2  right1  outn  bank_unit
 
 XMs1_1  left1  gate1  right1  vss  sky130_fd_pr__nfet_01v8  w=7  l=0.15  nf=3
 +       ad=1.353  as=1.353  pd=10.493  ps=10.493
@@ -143,8 +147,8 @@ XRr1  right1  hold1  vss  sky130_fd_pr__res_high_po  w=0.35  l=100
 * ------------------------------------------------------------------------------
 * Bit 0
 * ------------------------------------------------------------------------------
-Xu0p1  outp    left0  bank_unit
-Xu0n1  right0  outn   bank_unit
+Xu0p1  left0   outp  bank_unit
+Xu0n1  right0  outn  bank_unit
 
 XMs0_1  left0  gate0  right0  vss  sky130_fd_pr__nfet_01v8  w=7  l=0.15  nf=3
 +       ad=1.353  as=1.353  pd=10.493  ps=10.493

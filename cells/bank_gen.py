@@ -58,6 +58,10 @@ b += ['.subckt bank_unit top bottom',
       '* %.0f fF leaves a 24 fF step per side once the off switch is in series'
       % cunit,
       '.ends',
+      '* Every unit has its top plate on the switch node, or on mid in the fixed',
+      '* tank, in both halves. The met3 bottom plate and its substrate',
+      '* capacitance then sit on the outputs, where they add to the fixed',
+      '* capacitance rather than to the off capacitance of a bit.',
       '',
       '.subckt bank outp outn code3 code2 code1 code0 vdd vss']
 
@@ -82,7 +86,7 @@ b += ['* Minimum inverters are enough because every load is static. hold is the'
 for k in (3, 2, 1, 0):
     n = 2 ** k
     section(b, 'Bit %d' % k)
-    rows = [['Xu%dp%d' % (k, i), 'outp', 'left%d' % k, 'bank_unit'] for i in range(1, n + 1)]
+    rows = [['Xu%dp%d' % (k, i), 'left%d' % k, 'outp', 'bank_unit'] for i in range(1, n + 1)]
     rows += [['Xu%dn%d' % (k, i), 'right%d' % k, 'outn', 'bank_unit'] for i in range(1, n + 1)]
     b += table(rows)
     b.append('')
@@ -114,7 +118,7 @@ t += ['* bank_unit is defined in bank.spice, which must be included too. Each pa
       '* centred by adding or removing whole pairs (%d now).' % P['nfix']]
 rows = []
 for i in range(1, P['nfix'] + 1):
-    rows += [['Xf%dp' % i, 'outp', 'mid', 'bank_unit'], ['Xf%dn' % i, 'mid', 'outn', 'bank_unit']]
+    rows += [['Xf%dp' % i, 'mid', 'outp', 'bank_unit'], ['Xf%dn' % i, 'mid', 'outn', 'bank_unit']]
 t += table(rows)
 section(t, 'Mid-node bias')
 t += ['XRmid  mid  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=%s' % fmt(P['res_l'])]

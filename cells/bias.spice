@@ -102,13 +102,14 @@ XPstop2 vpt    pdb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * High-gain master
 * ------------------------------------------------------------------------------
-XPhg    hgsrc  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.5   nf=8
-+       ad=4.64   as=5.8    pd=34.32  ps=42.9
-* 8 fingers set the HG unit current (40 uA at tt), scale nf and w together
+XPhg    hgsrc  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=64    l=0.5   nf=16
++       ad=9.28   as=10.44  pd=68.64  ps=77.22
+* 16 fingers set the HG unit current (80 uA at tt), scale nf and w together
 XPhgsw  bn_hg  hgoff  hgsrc  vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
-XNhgc   bn_hg  ncas   hgmid  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1
-+       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XNhgc   bn_hg  ncas   hgmid  vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=2
++       ad=1.16   as=2.32   pd=8.58   ps=17.16
+* Twice the unit so that its density and Vgs match the sink cascode's
 XNhgb   hgmid  bn_hg  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
 XNhgoff bn_hg  hgoff  vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
@@ -136,8 +137,8 @@ XPcas   ncas   vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2
 XNcas   ncas   ncas   shift  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 * Quarter of the sink cascode at a quarter of the unit current
-XRcas   shift  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=38
-* I R holds the bottom device's drain about 0.1 V above its Vdsat
+XRcas   shift  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=41
+* I R holds the bottom device's drain 0.05 to 0.09 V above its Vdsat
 XNcasoff ncas  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
@@ -150,8 +151,9 @@ XPrep   vg     vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.5   nf=8
 XNrep   vg     vg     vsrep  vss  sky130_fd_pr__nfet_01v8  w=2.67  l=0.15  nf=1
 +       ad=0.774  as=0.774  pd=5.92   ps=5.92
 * One unit's share of the pair (80 um over 30 units), so the density matches
-XRrep   vsrep  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=11.8
-* Puts the replica source at 0.5 V at tt
+XRrep   vsrep  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=12.8
+* Puts the replica source at 0.55 V at tt, the highest that leaves XPrep
+* saturated at ss_hot
 XNvgoff vg     pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 

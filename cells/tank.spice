@@ -10,52 +10,52 @@
 * bank_unit is defined in bank.spice, which must be included too. Each pair
 * adds one unit per side and lowers the band by about 32 MHz. The band is
 * centred by adding or removing whole pairs (23 now).
-Xf1p   outp  mid   bank_unit
-Xf1n   mid   outn  bank_unit
-Xf2p   outp  mid   bank_unit
-Xf2n   mid   outn  bank_unit
-Xf3p   outp  mid   bank_unit
-Xf3n   mid   outn  bank_unit
-Xf4p   outp  mid   bank_unit
-Xf4n   mid   outn  bank_unit
-Xf5p   outp  mid   bank_unit
-Xf5n   mid   outn  bank_unit
-Xf6p   outp  mid   bank_unit
-Xf6n   mid   outn  bank_unit
-Xf7p   outp  mid   bank_unit
-Xf7n   mid   outn  bank_unit
-Xf8p   outp  mid   bank_unit
-Xf8n   mid   outn  bank_unit
-Xf9p   outp  mid   bank_unit
-Xf9n   mid   outn  bank_unit
-Xf10p  outp  mid   bank_unit
-Xf10n  mid   outn  bank_unit
-Xf11p  outp  mid   bank_unit
-Xf11n  mid   outn  bank_unit
-Xf12p  outp  mid   bank_unit
-Xf12n  mid   outn  bank_unit
-Xf13p  outp  mid   bank_unit
-Xf13n  mid   outn  bank_unit
-Xf14p  outp  mid   bank_unit
-Xf14n  mid   outn  bank_unit
-Xf15p  outp  mid   bank_unit
-Xf15n  mid   outn  bank_unit
-Xf16p  outp  mid   bank_unit
-Xf16n  mid   outn  bank_unit
-Xf17p  outp  mid   bank_unit
-Xf17n  mid   outn  bank_unit
-Xf18p  outp  mid   bank_unit
-Xf18n  mid   outn  bank_unit
-Xf19p  outp  mid   bank_unit
-Xf19n  mid   outn  bank_unit
-Xf20p  outp  mid   bank_unit
-Xf20n  mid   outn  bank_unit
-Xf21p  outp  mid   bank_unit
-Xf21n  mid   outn  bank_unit
-Xf22p  outp  mid   bank_unit
-Xf22n  mid   outn  bank_unit
-Xf23p  outp  mid   bank_unit
-Xf23n  mid   outn  bank_unit
+Xf1p   mid  outp  bank_unit
+Xf1n   mid  outn  bank_unit
+Xf2p   mid  outp  bank_unit
+Xf2n   mid  outn  bank_unit
+Xf3p   mid  outp  bank_unit
+Xf3n   mid  outn  bank_unit
+Xf4p   mid  outp  bank_unit
+Xf4n   mid  outn  bank_unit
+Xf5p   mid  outp  bank_unit
+Xf5n   mid  outn  bank_unit
+Xf6p   mid  outp  bank_unit
+Xf6n   mid  outn  bank_unit
+Xf7p   mid  outp  bank_unit
+Xf7n   mid  outn  bank_unit
+Xf8p   mid  outp  bank_unit
+Xf8n   mid  outn  bank_unit
+Xf9p   mid  outp  bank_unit
+Xf9n   mid  outn  bank_unit
+Xf10p  mid  outp  bank_unit
+Xf10n  mid  outn  bank_unit
+Xf11p  mid  outp  bank_unit
+Xf11n  mid  outn  bank_unit
+Xf12p  mid  outp  bank_unit
+Xf12n  mid  outn  bank_unit
+Xf13p  mid  outp  bank_unit
+Xf13n  mid  outn  bank_unit
+Xf14p  mid  outp  bank_unit
+Xf14n  mid  outn  bank_unit
+Xf15p  mid  outp  bank_unit
+Xf15n  mid  outn  bank_unit
+Xf16p  mid  outp  bank_unit
+Xf16n  mid  outn  bank_unit
+Xf17p  mid  outp  bank_unit
+Xf17n  mid  outn  bank_unit
+Xf18p  mid  outp  bank_unit
+Xf18n  mid  outn  bank_unit
+Xf19p  mid  outp  bank_unit
+Xf19n  mid  outn  bank_unit
+Xf20p  mid  outp  bank_unit
+Xf20n  mid  outn  bank_unit
+Xf21p  mid  outp  bank_unit
+Xf21n  mid  outn  bank_unit
+Xf22p  mid  outp  bank_unit
+Xf22n  mid  outn  bank_unit
+Xf23p  mid  outp  bank_unit
+Xf23n  mid  outn  bank_unit
 
 * ------------------------------------------------------------------------------
 * Mid-node bias

@@ -178,7 +178,7 @@ def measure_s11(path, z0, mid_hz=MID_HZ):
 # Noise figure
 # ------------------------------------------------------------------------------
 
-def measure_nf(path, r_source, t0, at_hz):
+def measure_nf(path, r_source, t0, at_hz, figure="nf_db"):
     table = load_table(path, ("frequency", "inoise"), minimum_rows=2)
     frequency, density = table["frequency"], table["inoise"]
     check_increasing(path, "frequency", frequency)
@@ -190,7 +190,7 @@ def measure_nf(path, r_source, t0, at_hz):
 
     power = np.interp(at_hz, frequency, density**2)
     source = 4 * scipy.constants.k * t0 * r_source
-    return {"nf_db": 10 * np.log10(power / source)}
+    return {figure: 10 * np.log10(power / source)}
 
 
 # ------------------------------------------------------------------------------
@@ -212,7 +212,16 @@ def edwards_sinsky(s):
     return mu, mu_prime
 
 
-def measure_mu(paths, z0):
+def least_mu(frequencies, mu, low, high, name):
+    inside = (frequencies >= low) & (frequencies <= high)
+    if not inside.any():
+        raise PostError(f"no row between {low / 1e9:g} and {high / 1e9:g} GHz")
+    index = np.flatnonzero(inside)[np.argmin(mu[inside])]
+    return {name: mu[index], f"{name}_at_ghz": frequencies[index] / 1e9}
+
+
+def measure_mu(paths, z0, split_hz=None):
+    """Least mu over every file, or below and above split_hz (both hold it)."""
     frequencies, worst = [], []
     for path in paths:
         table = load_table(path, Y_COLUMNS)
@@ -233,11 +242,14 @@ def measure_mu(paths, z0):
 
     frequencies = np.concatenate(frequencies)
     worst = np.concatenate(worst)
-    index = np.argmin(worst)
-    return {
-        "mu_min":        worst[index],
-        "mu_min_at_ghz": frequencies[index] / 1e9,
-    }
+    if split_hz is None:
+        return least_mu(frequencies, worst, -np.inf, np.inf, "mu_min")
+
+    # a point that falls on the split within rounding counts in both bands
+    edge = split_hz * 1e-9
+    figures = least_mu(frequencies, worst, -np.inf, split_hz + edge, "mu_min")
+    figures.update(least_mu(frequencies, worst, split_hz - edge, np.inf, "mu_wide_min"))
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -266,10 +278,12 @@ def parse_arguments(argv):
     nf.add_argument("--r-source", type=float, default=100.0)
     nf.add_argument("--t0", type=float, default=290.0)
     nf.add_argument("--at", type=float, default=MID_HZ)
+    nf.add_argument("--figure", default="nf_db")
 
     mu = kinds.add_parser("mu")
     mu.add_argument("file", nargs="+")
     mu.add_argument("--z0", type=float, default=100.0)
+    mu.add_argument("--split", type=float, default=None)
 
     return parser.parse_args(argv)
 
@@ -281,8 +295,9 @@ def run(arguments):
     if arguments.kind == "s11":
         return measure_s11(arguments.file, arguments.z0, arguments.mid)
     if arguments.kind == "nf":
-        return measure_nf(arguments.file, arguments.r_source, arguments.t0, arguments.at)
-    return measure_mu(arguments.file, arguments.z0)
+        return measure_nf(arguments.file, arguments.r_source, arguments.t0, arguments.at,
+                          arguments.figure)
+    return measure_mu(arguments.file, arguments.z0, arguments.split)
 
 
 def main(argv=None):

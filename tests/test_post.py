@@ -275,6 +275,13 @@ def test_nf_source_only(capsys):
     assert result["nf_db"] == pytest.approx(0.0, abs=1e-4)
 
 
+def test_nf_figure_name(capsys):
+    path = noise_file("nf_named.txt", [2.4e9, 2.5e9], [density_for(2.0)] * 2)
+    result = figures(["nf", str(path), "--figure", "nf_twoport_db"], capsys)
+    assert list(result) == ["nf_twoport_db"]
+    assert result["nf_twoport_db"] == pytest.approx(10 * math.log10(2.0), abs=1e-4)
+
+
 def test_nf_hot_pad(capsys):
     density = pad_input_noise(R_SOURCE, 290.0, 358.15)
     path = noise_file("nf_pad.txt", [2.4e9, 2.44e9, 2.5e9], [density] * 3)
@@ -362,6 +369,28 @@ def test_mu_unstable_row(capsys):
         assert result["mu_min"] == pytest.approx(-2.0, abs=1e-4)
         expected = 2.405 if rows[0] is UNSTABLE else 2.48
         assert result["mu_min_at_ghz"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_mu_split_bands(capsys):
+    low = y_file("mu_low.txt", [5e9, 10e9], [WEAK, UNILATERAL])
+    high = y_file("mu_high.txt", [10e9, 20e9], [ISOLATOR, UNSTABLE])
+    for order in ((low, high), (high, low)):
+        result = figures(["mu"] + [str(path) for path in order] + ["--split", "10e9"], capsys)
+        assert result["mu_min"] == pytest.approx(1 / 0.6, abs=1e-4)
+        assert result["mu_min_at_ghz"] == pytest.approx(5.0, abs=1e-6)
+        assert result["mu_wide_min"] == pytest.approx(-2.0, abs=1e-4)
+        assert result["mu_wide_min_at_ghz"] == pytest.approx(20.0, abs=1e-6)
+
+    # The point on the split counts in both bands
+    edge = y_file("mu_edge.txt", [5e9, 10e9, 20e9], [ISOLATOR, WEAK, ISOLATOR])
+    result = figures(["mu", str(edge), "--split", "10e9"], capsys)
+    assert result["mu_min"] == pytest.approx(1 / 0.6, abs=1e-4)
+    assert result["mu_wide_min"] == pytest.approx(1 / 0.6, abs=1e-4)
+
+
+def test_mu_split_empty_band(capsys):
+    path = y_file("mu_narrow.txt", [2.405e9, 2.48e9], [ISOLATOR, WEAK])
+    refused(["mu", str(path), "--split", "10e9"], capsys, "no row between 10 and inf GHz")
 
 
 def test_mu_reference_impedance(capsys):
