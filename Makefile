@@ -6,9 +6,12 @@ VENV    := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 LOCK    := ../shared/lock
 
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps typical tune-crossings check test signoff lock clean
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT
+
+.PHONY: all deps typical layout layout-png tune-crossings crossings check test signoff lock clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -26,9 +29,26 @@ typical: deps
 	signoff sim signoff/ophrys_tank.toml trimmed --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ophrys_core.gds
+
+build/layout/ophrys_core.gds: layout/ophrys_core.tcl
+	rm -rf build/layout/work && mkdir -p build/layout/work
+	cd build/layout/work && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/ophrys_core.tcl </dev/null
+	test -s build/layout/work/ophrys_core.gds
+	mv build/layout/work/ophrys_core.gds $@
+
+layout-png: build/layout/ophrys_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout.png
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-check: deps test signoff
+check: deps test layout signoff
 	cat signoff/pending
 
 test: deps
@@ -46,6 +66,17 @@ signoff: deps
 tune-crossings: deps
 	for corner in ff_cold ss_cold ss_hot; do \
 	  signoff sim signoff/ophrys_tank.toml tune --corner $$corner --samples 0; \
+	done
+
+CROSSINGS := ff_hot_low ss_cold_passives_low ff_cold_passives_high
+
+crossings: deps
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in tune trimmed main; do \
+	    signoff sim crossings/ophrys_tank_crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner | tee build/crossings/$$bench.$$corner.txt; \
+	  done; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -24,15 +24,4 @@ Xtank   outp outn vdd vss                              tank
 * ------------------------------------------------------------------------------
 Xbias   vdd vss pd hg trim2 trim1 trim0 vg bn_hg bn_lg ncas   bias
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Stand-ins for the routing until the core is drawn and extracted
-Cwop    outp  vss  30f
-Cwon    outn  vss  30f
-Cwip    inp   vss  20f
-Cwin    inn   vss  20f
-Cwgp    gp    vss  5f
-Cwgn    gn    vss  5f
-
 .ends

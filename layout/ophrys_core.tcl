@@ -1,0 +1,274 @@
+# ==============================================================================
+# ophrys_core.tcl  Layout of the ophrys-tank LNA core
+# ==============================================================================
+# Run by make layout from an empty folder, which receives the generated
+# device cells and ophrys_core.gds.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here bias.tcl]
+source [file join $here pairsinks.tcl]
+source [file join $here banktank.tcl]
+
+# ==============================================================================
+# Core
+# ==============================================================================
+
+namespace eval core {
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# Block sizes and ports, in um from each block's lower-left corner
+variable bias_size      {131.31 64.23}
+variable pairsinks_size {59.8 62.1}
+variable banktank_size  {99.36 92.02}
+variable bias_centre      65.655
+variable pairsinks_centre 29.9
+variable banktank_centre  49.68
+
+variable bias_top         {vg {61.41 63.41} bn_hg {64.01 66.01} bn_lg {66.61 68.61} ncas {69.21 71.21}}
+variable bias_bottom      {pd {99.33 101.33} hg {101.93 103.93} trim2 {104.53 106.53} trim1 {107.13 109.13} trim0 {109.73 111.73}}
+variable bias_vss         {0 4}
+variable bias_vdd         {4.6 8.6}
+variable pairsinks_bottom {ncas {19.4 21.4} bn_hg {21.9 23.9} vss {24.4 28.4} vg {28.9 30.9} bn_lg {31.4 33.4}}
+variable pairsinks_out    {outp {10.95 19.99} outn {39.81 48.85}}
+variable pairsinks_in     {inp {0 32.7 4 36.7} inn {55.8 27.2 59.8 31.2}}
+variable banktank_bottom  {vdd {38.68 40.68} code0 {41.18 43.18} code1 {43.68 45.68} vss {47.68 51.68} code2 {53.68 55.68} code3 {56.18 58.18}}
+variable banktank_out     {outp {0.28 37.68} outn {61.68 99.08}}
+
+# Channels between blocks, tracks bottom up. A track order keeps every met2
+# drop clear of the drops of other nets above and below it.
+variable lower_tracks {ncas bn_hg bn_lg vg vss}
+variable upper_tracks {code3 code2 code1 code0 vdd vss}
+variable track_pitch 1.3
+variable track_width 0.6
+variable lower_channel 7.0
+variable upper_channel 9.5
+
+# Substrate ring, its clearance to the blocks, and the pins beyond it
+variable ring_width 1.0
+variable ring_clear 3.0
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# Cuts between neighbouring metals, each metal grown around the cut
+proc stack {x1 y1 x2 y2 from to} {
+    set layers {li m1 m2 m3 m4 m5}
+    set cuts   {mcon via1 via2 via3 via4}
+    set least  {0.17 0.26 0.28 0.32 1.18}
+    set first [lsearch $layers $from]
+    set last  [lsearch $layers $to]
+    set need 0
+    for {set i $first} {$i < $last} {incr i} {
+        set need [expr {max($need, [lindex $least $i])}]
+    }
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set hx [expr {max(($x2 - $x1) / 2.0 - 0.2, $need / 2.0)}]
+    set hy [expr {max(($y2 - $y1) / 2.0 - 0.2, $need / 2.0)}]
+    for {set i $first} {$i <= $last} {incr i} {
+        set gx [expr {max($hx + 0.2, 0.25)}]
+        set gy [expr {max($hy + 0.2, 0.25)}]
+        rect [lindex $layers $i] [expr {$xm - $gx}] [expr {$ym - $gy}] [expr {$xm + $gx}] [expr {$ym + $gy}]
+    }
+    for {set i $first} {$i < $last} {incr i} {
+        rect [lindex $cuts $i] [expr {$xm - $hx}] [expr {$ym - $hy}] [expr {$xm + $hx}] [expr {$ym + $hy}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc instance {cell name x y} {
+    box 0 0 0 0
+    getcell $cell
+    identify $name
+    select cell $name
+    move to [grid $x]um [grid $y]um
+    select clear
+}
+
+# A channel: each net drops on met2 from its lower port to its met3 track and
+# rises on met2 from the track to its upper port
+proc channel {tracks bottom top lower upper} {
+    variable track_pitch
+    variable track_width
+    foreach net $tracks {
+        set y [track_y $tracks $net $bottom]
+        set y1 [expr {$y - $track_width / 2.0}]
+        set y2 [expr {$y + $track_width / 2.0}]
+        set xs {}
+        if {[dict exists $lower $net]} {
+            lassign [dict get $lower $net] x1 x2
+            rect m2 $x1 $bottom $x2 $y2
+            stack $x1 $y1 $x2 $y2 m2 m3
+            lappend xs $x1 $x2
+        }
+        if {[dict exists $upper $net]} {
+            lassign [dict get $upper $net] x1 x2
+            rect m2 $x1 $y1 $x2 $top
+            stack $x1 $y1 $x2 $y2 m2 m3
+            lappend xs $x1 $x2
+        }
+        rect m3 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y2
+    }
+}
+
+proc track_y {tracks net bottom} {
+    variable track_pitch
+    return [expr {$bottom + 0.9 + [lsearch $tracks $net] * $track_pitch}]
+}
+
+proc shifted {ports dx} {
+    set moved {}
+    dict for {net span} $ports {
+        lassign $span x1 x2
+        dict set moved $net [list [expr {$x1 + $dx}] [expr {$x2 + $dx}]]
+    }
+    return $moved
+}
+
+# Substrate tap ring on metal1, outer edge on the given box
+proc ring {x1 y1 x2 y2 width} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
+                            $x1 [expr {$y2 - $width}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $width}] $y2 \
+                            [expr {$x2 - $width}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect li $a $b $c $d
+        rect m1 $a $b $c $d
+        rect psc [expr {$a + 0.3}] [expr {$b + 0.3}] [expr {$c - 0.3}] [expr {$d - 0.3}]
+        rect mcon [expr {$a + 0.3}] [expr {$b + 0.3}] [expr {$c - 0.3}] [expr {$d - 0.3}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+proc draw {} {
+    variable bias_size; variable pairsinks_size; variable banktank_size
+    variable bias_centre; variable pairsinks_centre; variable banktank_centre
+    variable bias_top; variable bias_bottom; variable bias_vss; variable bias_vdd
+    variable pairsinks_bottom; variable pairsinks_out; variable pairsinks_in
+    variable banktank_bottom; variable banktank_out
+    variable lower_tracks; variable upper_tracks
+    variable lower_channel; variable upper_channel
+    variable ring_width; variable ring_clear
+
+    draw_bias
+    draw_pairsinks
+    draw_banktank
+    load ophrys_core -silent
+
+    # Blocks on one centre line, bias at the origin
+    lassign $bias_size bias_w bias_h
+    lassign $pairsinks_size pair_w pair_h
+    lassign $banktank_size bank_w bank_h
+    set px [expr {$bias_centre - $pairsinks_centre}]
+    set py [expr {$bias_h + $lower_channel}]
+    set bx [expr {$bias_centre - $banktank_centre}]
+    set by [expr {$py + $pair_h + $upper_channel}]
+    instance bias xbias 0 0
+    instance pairsinks xpairsinks $px $py
+    instance banktank xbanktank $bx $by
+
+    # Ring and core edge
+    set left   [expr {min(0, $bx) - $ring_clear - $ring_width}]
+    set right  [expr {max($bias_w, $bx + $bank_w) + $ring_clear + $ring_width}]
+    set bottom [expr {-$ring_clear - $ring_width}]
+    set top    [expr {$by + $bank_h + $ring_clear + $ring_width}]
+    ring $left $bottom $right $top $ring_width
+
+    # Supply straps of the bias, up the left side to the upper channel
+    lassign $bias_vss vss1 vss2
+    lassign $bias_vdd vdd1 vdd2
+    set strap_top [expr {$by - 0.5}]
+    rect m2 $vss1 $bias_h $vss2 $strap_top
+    rect m2 $vdd1 $bias_h $vdd2 $strap_top
+
+    # Bias to sinks and pair
+    set pair_ports [shifted $pairsinks_bottom $px]
+    set lower [dict merge $bias_top [list vss $bias_vss]]
+    channel $lower_tracks $bias_h $py $lower $pair_ports
+
+    # Supplies and control lines to the bank, control lines on to the left edge
+    set bank_ports [shifted $banktank_bottom $bx]
+    set lower [list vss $bias_vss vdd $bias_vdd]
+    set upper_bottom [expr {$py + $pair_h}]
+    channel $upper_tracks $upper_bottom $by $lower $bank_ports
+    foreach net {code3 code2 code1 code0} {
+        set y [track_y $upper_tracks $net $upper_bottom]
+        set x1 [lindex [dict get $bank_ports $net] 0]
+        rect m3 $left [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+        pin $net m3 $left [expr {$y - 0.3}] [expr {$left + 1.0}] [expr {$y + 0.3}]
+    }
+
+    # Outputs from the pair's drains up to the bank, met5 pads over the joins
+    foreach net {outp outn} {
+        lassign [dict get $pairsinks_out $net] a1 a2
+        lassign [dict get $banktank_out $net] b1 b2
+        set x1 [expr {max($a1 + $px, $b1 + $bx)}]
+        set x2 [expr {min($a2 + $px, $b2 + $bx)}]
+        rect m4 $x1 [expr {$upper_bottom - 1.0}] $x2 [expr {$by + 1.0}]
+    }
+
+    # Substrate ring to vss at the bottom
+    rect m2 $vss1 $bottom $vss2 0
+    stack $vss1 $bottom $vss2 [expr {$bottom + $ring_width}] m1 m2
+
+    # Pins
+    foreach net {pd hg trim2 trim1 trim0} {
+        lassign [dict get $bias_bottom $net] x1 x2
+        pin $net m2 $x1 $bottom $x2 0
+    }
+    pin vss m2 $vss1 $bottom $vss2 0
+    rect m2 $vdd1 $bottom $vdd2 0
+    pin vdd m2 $vdd1 $bottom $vdd2 0
+    lassign [dict get $pairsinks_in inp] x1 y1 x2 y2
+    rect m3 $left [expr {$py + $y1}] [expr {$px + $x2}] [expr {$py + $y2}]
+    pin inp m3 $left [expr {$py + $y1}] [expr {$left + 2.0}] [expr {$py + $y2}]
+    lassign [dict get $pairsinks_in inn] x1 y1 x2 y2
+    rect m3 [expr {$px + $x1}] [expr {$py + $y1}] $right [expr {$py + $y2}]
+    pin inn m3 [expr {$right - 2.0}] [expr {$py + $y1}] $right [expr {$py + $y2}]
+    foreach net {outp outn} {
+        lassign [dict get $pairsinks_out $net] a1 a2
+        lassign [dict get $banktank_out $net] b1 b2
+        set x1 [expr {max($a1 + $px, $b1 + $bx)}]
+        set x2 [expr {min($a2 + $px, $b2 + $bx)}]
+        set ym [expr {($upper_bottom + $by) / 2.0}]
+        stack $x1 [expr {$ym - 2.5}] $x2 [expr {$ym + 2.5}] m4 m5
+        pin $net m5 $x1 [expr {$ym - 2.5}] $x2 [expr {$ym + 2.5}]
+    }
+    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
+}
+}
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+if {[catch {
+    core::draw
+    select top cell
+    gds write ophrys_core.gds
+} problem]} {
+    puts stderr "ophrys_core.tcl: $problem"
+    file delete -force ophrys_core.gds
+}
+quit -noprompt
