@@ -35,7 +35,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/ophrys_core.gds
 
-build/layout/ophrys_core.gds: layout/ophrys_core.tcl
+build/layout/ophrys_core.gds: $(wildcard layout/*.tcl)
 	rm -rf build/layout/work && mkdir -p build/layout/work
 	cd build/layout/work && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/ophrys_core.tcl </dev/null

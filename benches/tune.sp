@@ -15,7 +15,7 @@ let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  ac lin 201 2.0g 3.0g
+  ac lin 321 1.6g 3.2g
   let gain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
   let peak = vecmax(real(frequency) * (gain ge vecmax(gain)))
   set peak_freq = "$&peak"

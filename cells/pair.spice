@@ -30,6 +30,15 @@ XCnn  gn  outp  sky130_fd_pr__cap_mim_m3_1  w=3  l=3
 * the drain's in-phase swing no longer pulls on its own gate
 
 * ------------------------------------------------------------------------------
+* Cross feedback
+* ------------------------------------------------------------------------------
+XCxp  outn  inp  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCxn  outp  inn  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+* about 9.5 fF each, which cancels the pair's own drain-to-source coupling for
+* the differential signal. The top plate is on the output, so the bottom plate
+* joins the Cc plate that already carries the input.
+
+* ------------------------------------------------------------------------------
 * Gate bias
 * ------------------------------------------------------------------------------
 XRgp  vg  gp  vss  sky130_fd_pr__res_high_po  w=0.35  l=40

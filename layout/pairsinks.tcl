@@ -23,6 +23,7 @@ variable devices {
 variable passives {
     Cc     14     14
     Cn     3      3
+    Cx     2      2
     Rg     0.35   40
 }
 
@@ -430,6 +431,7 @@ proc draw {} {
     lassign [size_of devices Mlc] mlc_w mlc_l mlc_nf
     lassign [size_of passives Cc] cc_w cc_l
     lassign [size_of passives Cn] cn_w cn_l
+    lassign [size_of passives Cx] cx_w cx_l
     lassign [size_of passives Rg] rg_w rg_l
 
     # --------------------------------------------------------------------------
@@ -725,6 +727,37 @@ proc draw {} {
         set x2 [dict get $m x2]
         rect m4 $x1 [lindex [dict get $m drain_y] 0] $x2 $cell_top
         pin $net m4 $x1 [expr {$cell_top - 2.0}] $x2 $cell_top
+    }
+
+    # --------------------------------------------------------------------------
+    # Cross feedback capacitors
+    # --------------------------------------------------------------------------
+
+    # Each sits in the top corner of its output's side. Its bottom plate drops
+    # onto the Cc plate below, which carries the opposite input, and its top
+    # plate joins the drain strap beside it, so neither comes near a gate.
+    # The capacitor clears the riser's metal3 by 1.34 um (capm.11) and the
+    # drop clears it by 0.4 um (met3.3d).
+    set cx_inner  [expr {$cc_outer - 0.6}]
+    set cx_bottom [expr {[lindex [dict get $m1n source_y] 1] + 1.2}]
+    set cx_cell   [expr {$cx_w + 1.86}]
+    set cxp [place xcxp sky130_fd_pr__cap_mim_m3_1 {} $cx_inner $cx_bottom w $cx_w l $cx_l]
+    place xcxn sky130_fd_pr__cap_mim_m3_1 sideways [expr {-$cx_inner - $cx_cell}] $cx_bottom w $cx_w l $cx_l
+    if {[lindex $cxp 3] > $cell_top - 1.0} {
+        error "cross capacitor reaches the top edge"
+    }
+
+    set plate_x [expr {$cx_inner + 0.2 + $cx_w / 2.0}]
+    set plate_y [expr {$cx_bottom + 0.2 + $cx_l / 2.0}]
+    foreach m [list $m1p $m1n] sign {-1 1} {
+        set drop_x [expr {$sign * $cx_inner}]
+        set drop_end [expr {$sign * ($cx_inner + 1.8)}]
+        rect m3 [expr {min($drop_x, $drop_end)}] [expr {$cc_top - 0.5}] \
+            [expr {max($drop_x, $drop_end)}] [expr {$cx_bottom + 0.5}]
+        set edge [expr {$sign < 0 ? [dict get $m x1] : [dict get $m x2]}]
+        set plate [expr {$sign * $plate_x}]
+        rect m4 [expr {min($edge, $plate)}] [expr {$plate_y - 0.6}] \
+            [expr {max($edge, $plate)}] [expr {$plate_y + 0.6}]
     }
 
     # --------------------------------------------------------------------------
