@@ -118,10 +118,10 @@ XNhgoff bn_hg  hgoff  vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * Low-gain master
 * ------------------------------------------------------------------------------
-XPlg    bn_lg  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=36    l=0.5   nf=9
-+       ad=5.8    as=5.8    pd=42.9   ps=42.9
-* 9 fingers set the LG unit current (45 uA at tt), which centres the
-* low-gain figure in its window across the corners
+XPlg    bn_lg  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=56    l=0.5   nf=14
++       ad=8.12   as=9.28   pd=60.06  ps=68.64
+* 14 fingers set the LG unit current (70 uA at tt), which centres the
+* low-gain figure in its window across the corners with the extracted tank
 XNlgc   bn_lg  ncas   lgmid  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
 XNlgb   lgmid  bn_lg  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1

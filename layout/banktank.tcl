@@ -10,40 +10,86 @@
 # and the finished cell has its lower-left corner at the origin.
 
 # Capacitor array
-set bt(unit_side)            3.62
+set bt(unit_side)            3.62     ;# 3.30 to 3.62, keep side in cells/bank_gen.py equal to it
+set bt(fixed_units)          23       ;# 10 to 25, keep nfix in cells/bank_gen.py equal to it
 set bt(pitch_x)              5.80
-set bt(pitch_y)              5.60
-set bt(dummy_offset)         6.62     ;# dummy column to its neighbour, for capm.11
-set bt(inner_column_x)     -10.50     ;# inner dummy column
-set bt(centre_row_y)        62.01
-set bt(track_width)          0.40
-set bt(track_offset)         2.45     ;# channel track above or below its row
-set bt(bus_x)              {0 -3.00  1 -4.00  2 -5.00  3 -6.00  mid -7.00}
-set bt(bus_width)          {0  0.30  1  0.40  2  0.50  3  0.50  mid  0.30}
-set bt(feeder_width)         0.30
-set bt(strip_x)             -8.80     ;# vss strip under the inner dummy column
-set bt(strip_tie_y)         32.20
-set bt(ring_tie_x)         -32.35     ;# dummy ring to the resistor guard ring
+set bt(pitch_y)              7.00
+set bt(inner_column_x)     -12.14     ;# column 6, beside the centre column
+set bt(bottom_row_y)        34.01     ;# row 8
+set bt(sheet_margin)       {2.74 2.01}
 
-# Unit plan of the left half, top row first, centre-line column last.
-# Digits are bits, f a fixed unit, d a filler shorted to outp.
+# Unit plan of the left half, row 0 at the top and column 0 at the outer
+# edge. Digits are bits, f a fixed unit and d a dummy shorted to outp.
 set bt(plan) {
-    {d f f f d}
-    {f f 2 f f}
-    {f f 2 f f}
-    {d 3 1 3 d}
-    {3 3 0 3 3}
-    {d 3 1 3 d}
-    {f f 2 f f}
-    {f f 2 f f}
-    {f f d f f}
+    {d f f f f f d}
+    {d f f f f f d}
+    {d f f f f f d}
+    {d f f f f f d}
+    {d f f f f f d}
+    {d 3 3 1 3 3 d}
+    {d 2 2 0 2 2 d}
+    {d 3 3 1 3 3 d}
+    {d d d d d d d}
 }
 
-# Switches, one per listed row
-set bt(switch_fingers)       7
-set bt(switch_finger_width) {0 1.0  1 2.0  2 2.0    3 8.0}
-set bt(switch_rows)         {0 -2   1 2    2 {3 -3} 3 0}
-set bt(switch_ring_x)        2.25
+# Fixed units that become fillers first, as {row column}
+set bt(filler_order) {
+    {0 1} {0 5} {0 3} {0 2} {0 4}
+    {1 1} {1 5} {1 3} {1 2} {1 4}
+    {2 1} {2 5} {2 3} {2 2} {2 4}
+}
+
+# Channels, each named by the row below it. Channels 1 to 4 carry mid and
+# channels 5 to 8 the bit tracks, given as {bit {low high}} from the centre
+# of the channel. A shared channel has a middle shield.
+set bt(channels) {
+    5 {3 {-0.875  0.875}}
+    6 {1 { 0.585  0.885}  2 {-0.885 -0.395}  shield {-0.095 0.205}}
+    7 {0 { 0.585  0.885}  1 {-0.885 -0.585}  shield {-0.150 0.150}}
+    8 {3 {-0.875  0.875}}
+}
+set bt(shield_offset)      {1.185 1.485}   ;# outer shields, both sides
+set bt(shield_clearance)     0.30
+set bt(linked_bits)        {0 1}     ;# outer shields beside these tracks only link the bars
+set bt(stub_width)           0.60
+set bt(mid_width)            1.00
+set bt(mid_overlap)          0.30
+set bt(inner_strap_x)     {-9.12 -6.30}
+set bt(inner_strap_bottom)  33.00
+
+# Bias feeds on met2, {x width via_x}, and their outp shields on met2,
+# {x bottom top ties}
+set bt(feeds) {
+    0 { -6.500  0.14   -6.500}
+    1 { -8.200  0.14   -8.200}
+    2 {-11.250  2.60   -8.700}
+    3 {-17.445  1.50  -17.445}
+}
+set bt(feed_bottom)         30.60
+set bt(feed_shields) {
+    {-18.525  31.20  59.20  {51.565 44.51}}
+    {-16.365  31.20  59.20  {51.565 44.51}}
+    {-12.880  31.20  51.50  {44.51}}
+    { -9.610  31.20  50.30  {44.51}}
+    { -7.350  31.00  46.30  {46.30}}
+}
+set bt(feed_shield_width)    0.14
+set bt(sheet_clearance)      0.41
+
+# Output riser, {x1 y1 x2 y2}
+set bt(riser)             {-49.40 27.00 -33.00 30.80}
+
+# Switches, one per track, as {bit channel y fingers finger_width}
+set bt(switches) {
+    {3 5 58.51 15 1.865}
+    {1 6 53.70  5 1.40}
+    {2 6 49.60 15 1.865}
+    {0 7 45.18  5 1.40}
+    {1 7 41.50  5 1.40}
+    {3 8 37.51 15 1.865}
+}
+set bt(terminal_x)           5.65
+set bt(terminal_offset)      0.35     ;# source and drain via rows, times the finger width
 
 # Centre met3 lines
 set bt(line_width)           0.30
@@ -60,9 +106,11 @@ set bt(segment_pitch)        0.83
 set bt(bit_segments)       {0 2  1 4  2 8  3 16}
 set bt(rmid_length)          6.25
 set bt(rmid_segments)        8
-set bt(left_y)             {0 28.10  1 28.90  2 29.70  3 30.50}
+set bt(rmid_top)            74.50
+set bt(mid_y)               72.50
 set bt(hold_y)             {0 27.30  1 26.50  2 25.70  3 24.90}
-set bt(mid_y)               31.30
+set bt(hold_width)           0.40
+set bt(strip_top)           72.50
 
 # Bit drivers, one row each
 set bt(row_y)              {0 2.40  1 6.60  2 10.80  3 15.00}
@@ -110,6 +158,14 @@ proc bt_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc bt_hole {layer x y w} {
+    set a [bt_x [expr {$x - $w / 2.0}]]
+    set b [bt_x [expr {$x + $w / 2.0}]]
+    if {$a > $b} {lassign [list $a $b] b a}
+    box [bt_um $a] [bt_um [expr {$y - $w / 2.0}]] [bt_um $b] [bt_um [expr {$y + $w / 2.0}]]
+    erase $layer
+}
+
 proc bt_pad {layer x y w {h ""}} {
     if {$h eq ""} {set h $w}
     bt_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
@@ -127,7 +183,14 @@ proc bt_via {cut x y} {
     bt_pad $cut $x $y $size
 }
 
-# Kit device centred on x y
+# met2 to met4, with the met3 island grown to its minimum area
+proc bt_stack {x y} {
+    bt_via via2 $x $y
+    bt_via via3 $x $y
+    bt_pad met3 $x $y 0.50
+}
+
+# Kit device centred on x y, returning its half width
 proc bt_device {name device x y args} {
     box 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
@@ -137,181 +200,392 @@ proc bt_device {name device x y args} {
     set ly [expr {$y - ($y2 - $y1) / 400.0}]
     move to [bt_um $lx] [bt_um $ly]
     select clear
+    return [expr {($x2 - $x1) / 400.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Unit geometry
+# ------------------------------------------------------------------------------
+# Offsets of the kit's MIM unit from its origin, u being half the side. The
+# top plate is met4 over the capacitor, the bottom-plate bar is met4 on a
+# via3 column at the right of the met3 plate, and cell_* give the bounding
+# box.
+proc bt_unit_geometry {} {
+    global bt
+    set u [expr {$bt(unit_side) / 2.0}]
+    set bt(plate_x)     -0.73
+    set bt(plate_half)  [expr {$u - 0.195}]
+    set bt(bar_left)    [expr {$u + 0.43}]
+    set bt(bar_right)   [expr {$u + 0.91}]
+    set bt(bar_half)    [expr {$u + 0.14}]
+    set bt(cell_left)   [expr {$u + 0.93}]
+    set bt(cell_right)  [expr {$u - 0.53}]
+    set bt(cell_half)   [expr {$u + 0.20}]
+}
+
+proc bt_column_x {column} {
+    global bt
+    return [expr {$bt(inner_column_x) - $bt(pitch_x) * (6 - $column)}]
+}
+
+proc bt_row_y {row} {
+    global bt
+    return [expr {$bt(bottom_row_y) + $bt(pitch_y) * (8 - $row)}]
+}
+
+proc bt_channel_y {channel} {
+    global bt
+    return [expr {[bt_row_y $channel] + $bt(pitch_y) / 2.0}]
+}
+
+proc bt_stub_x {column} {
+    global bt
+    return [expr {[bt_column_x $column] + $bt(plate_x)}]
+}
+
+proc bt_bar {column side} {
+    global bt
+    return [expr {[bt_column_x $column] + $bt(bar_$side)}]
+}
+
+proc bt_code {row column} {
+    global bt
+    return [lindex $bt(units) $row $column]
+}
+
+# The plan with the fixed units beyond bt(fixed_units) turned into fillers
+proc bt_fillers {} {
+    global bt
+    set fillers [expr {25 - $bt(fixed_units)}]
+    if {$fillers < 0 || $fillers > [llength $bt(filler_order)]} {
+        error "bt(fixed_units) must be 10 to 25"
+    }
+    set bt(units) $bt(plan)
+    foreach place [lrange $bt(filler_order) 0 [expr {$fillers - 1}]] {
+        lset bt(units) {*}$place d
+    }
+}
+
+# Tracks of a channel, each as {bit low high via_y}. A track narrower than
+# a via pad has its via flush with its outer edge.
+proc bt_tracks_of {channel} {
+    global bt
+    set y [bt_channel_y $channel]
+    set tracks {}
+    dict for {bit span} [dict get $bt(channels) $channel] {
+        if {$bit eq "shield"} continue
+        lassign $span lo hi
+        if {$hi - $lo >= 0.38} {
+            set via [expr {($lo + $hi) / 2.0}]
+        } elseif {$lo > 0} {
+            set via [expr {$hi - 0.19}]
+        } else {
+            set via [expr {$lo + 0.19}]
+        }
+        lappend tracks [list $bit [expr {$y + $lo}] [expr {$y + $hi}] [expr {$y + $via}]]
+    }
+    return $tracks
+}
+
+proc bt_track {channel bit} {
+    foreach track [bt_tracks_of $channel] {
+        if {[lindex $track 0] == $bit} {return $track}
+    }
+    return {}
+}
+
+# Columns of a row whose stubs cross into a channel
+proc bt_crossings {row channel} {
+    set columns {}
+    for {set column 1} {$column <= 5} {incr column} {
+        set code [bt_code $row $column]
+        if {[string is digit $code] && [bt_track $channel $code] ne ""} {
+            lappend columns $column
+        }
+    }
+    return $columns
 }
 
 # ------------------------------------------------------------------------------
 # Capacitor array, one half
 # ------------------------------------------------------------------------------
-proc bt_unit_x {column} {
-    global bt
-    if {$column == 3} {return $bt(inner_column_x)}
-    set x [expr {$bt(inner_column_x) - $bt(dummy_offset) - $bt(pitch_x) * (2 - $column)}]
-    if {$column == -3} {set x [expr {$x - $bt(dummy_offset) + $bt(pitch_x)}]}
-    return $x
-}
-
-proc bt_unit_y {row} {
-    global bt
-    return [expr {$bt(centre_row_y) + $bt(pitch_y) * $row}]
-}
-
-# The unit's bounding box runs from -2.74 to 1.28 in x and -2.01 to 2.01 in y
 proc bt_unit {x y} {
     global bt
     set at [bt_x $x]
-    if {$bt(mirror)} {set left [expr {$at - 1.28}]} else {set left [expr {$at - 2.74}]}
-    box [bt_um $left] [bt_um [expr {$y - 2.01}]] [bt_um $left] [bt_um [expr {$y - 2.01}]]
+    if {$bt(mirror)} {
+        set left [expr {$at - $bt(cell_right)}]
+    } else {
+        set left [expr {$at - $bt(cell_left)}]
+    }
+    set bottom [expr {$y - $bt(cell_half)}]
+    box [bt_um $left] [bt_um $bottom] [bt_um $left] [bt_um $bottom]
     if {$bt(mirror)} {getcell $bt(unit_cell) h} else {getcell $bt(unit_cell)}
-}
-
-proc bt_net_of {code} {
-    if {$code eq "f"} {return mid}
-    return $code
 }
 
 proc bt_array_half {} {
     global bt
-    set xl [expr {[bt_unit_x -3] - 2.74}]
-    set xr [expr {[bt_unit_x 3] + 2.74}]
-    set yb [bt_unit_y -5]
-    set yt [bt_unit_y 5]
+    lassign $bt(sheet_margin) mx my
 
     # Units
-    for {set row -5} {$row <= 5} {incr row} {
-        for {set column -3} {$column <= 3} {incr column} {
-            bt_unit [bt_unit_x $column] [bt_unit_y $row]
+    for {set row 0} {$row <= 8} {incr row} {
+        for {set column 0} {$column <= 6} {incr column} {
+            bt_unit [bt_column_x $column] [bt_row_y $row]
         }
     }
 
     # Bottom-plate sheet
-    set sl [expr {[bt_unit_x -2] - 2.74}]
-    set sr [expr {[bt_unit_x 2] + 2.74}]
-    bt_rect met3 $sl [expr {[bt_unit_y -4] - 2.01}] $sr [expr {[bt_unit_y 4] + 2.01}]
-
-    # Dummy ring plates and strip
-    bt_rect met3 $xl [expr {$yt - 2.01}] $xr [expr {$yt + 2.01}]
-    bt_rect met3 $xl [expr {$yb - 2.01}] $xr [expr {$yb + 2.01}]
-    bt_rect met3 $xl $yb [expr {[bt_unit_x -3] + 2.74}] $yt
-    set sx $bt(strip_x)
-    set ty $bt(strip_tie_y)
-    bt_rect met2 [expr {$sx - 0.40}] [expr {$ty - 0.16}] [expr {$sx + 0.40}] [expr {$yt + 0.40}]
-    for {set row -5} {$row <= 5} {incr row} {
-        bt_via via2 $sx [bt_unit_y $row]
-    }
-
-    # Strip to the vss line
-    set gx [expr {-$bt(resistor_inner_x) - 0.085}]
-    bt_rect met2 $sx [expr {$ty - 0.16}] $gx [expr {$ty + 0.16}]
-    bt_via via1 $gx $ty
-    bt_rect met1 [expr {$gx - 0.145}] [dict get $bt(row_y) 0] [expr {$gx + 0.145}] $ty
-    for {set y 4.60} {$y < $bt(resistor_top)} {set y [expr {$y + 4.20}]} {
-        bt_pad mcon $gx $y 0.17
-    }
-
-    # Ring to the resistor guard ring
-    set cx [expr {-$bt(resistor_inner_x) - $bt(resistor_width) + 0.085}]
-    set cy [expr {$bt(resistor_top) - 0.085}]
-    set rx $bt(ring_tie_x)
-    bt_via via2 $rx $yb
-    bt_rect met2 [expr {$rx - 0.16}] [expr {$cy - 0.16}] [expr {$rx + 0.16}] $yb
-    bt_rect met2 [expr {$rx - 0.16}] [expr {$cy - 0.16}] $cx [expr {$cy + 0.16}]
-    bt_via via1 $cx $cy
-    bt_via mcon $cx $cy
+    bt_rect met3 [expr {[bt_column_x 0] - $mx}] [expr {[bt_row_y 8] - $my}] \
+        [expr {[bt_column_x 6] + $mx}] [expr {[bt_row_y 0] + $my}]
 
     # Dummy and filler shorts
-    for {set row -5} {$row <= 5} {incr row} {
-        for {set column -3} {$column <= 3} {incr column} {
-            if {abs($row) < 5 && abs($column) < 3} {
-                set code [lindex $bt(plan) [expr {4 - $row}] [expr {$column + 2}]]
-                if {$code ne "d"} continue
-            }
-            set x [bt_unit_x $column]
-            set y [bt_unit_y $row]
-            bt_rect met4 [expr {$x + 0.80}] [expr {$y - 1.00}] [expr {$x + 2.30}] [expr {$y + 1.00}]
+    for {set row 0} {$row <= 8} {incr row} {
+        for {set column 0} {$column <= 6} {incr column} {
+            if {[bt_code $row $column] ne "d"} continue
+            set x [bt_column_x $column]
+            set y [bt_row_y $row]
+            bt_rect met4 [expr {$x + $bt(plate_x) + $bt(plate_half) - 0.085}] [expr {$y - 1.00}] \
+                [expr {$x + $bt(bar_left) + 0.06}] [expr {$y + 1.00}]
         }
     }
 
-    # Active units to their channel tracks, the first net of a row upwards
-    # and the second downwards. The mid tracks run on across the centre line
-    # so that the fixed capacitance does not see the resistance of the buses.
-    set h [expr {$bt(track_width) / 2.0}]
-    for {set i 0} {$i < 9} {incr i} {
-        set row [expr {4 - $i}]
-        set y [bt_unit_y $row]
-        set codes [lindex $bt(plan) $i]
-        set nets {}
-        foreach code $codes {
-            if {$code eq "d"} continue
-            set net [bt_net_of $code]
-            if {[lsearch $nets $net] < 0} {lappend nets $net}
-        }
-        foreach net $nets direction {1 -1} {
-            if {$net eq ""} continue
-            set ty [expr {$y + $bt(track_offset) * $direction}]
-            set first {}
-            for {set column -2} {$column <= 2} {incr column} {
-                set code [lindex $codes [expr {$column + 2}]]
-                if {$code eq "d" || [bt_net_of $code] ne $net} continue
-                set stub [expr {[bt_unit_x $column] - 0.73}]
-                if {$first eq ""} {set first $stub}
-                bt_rect met4 [expr {$stub - 0.30}] [expr {$y + 1.00 * $direction}] \
-                    [expr {$stub + 0.30}] [expr {$ty + $h * $direction}]
+    # Bars to the outer shields
+    lassign $bt(shield_offset) near far
+    for {set row 4} {$row <= 8} {incr row} {
+        set y [bt_row_y $row]
+        for {set column 0} {$column <= 6} {incr column} {
+            set b1 [bt_bar $column left]
+            set b2 [bt_bar $column right]
+            if {[dict exists $bt(channels) $row]} {
+                set c [bt_channel_y $row]
+                bt_rect met4 $b1 [expr {$y + $bt(bar_half) - 0.05}] $b2 [expr {$c - $far + 0.085}]
             }
-            set bx [dict get $bt(bus_x) $net]
-            if {$net eq "mid"} {set end 0} else {set end [expr {$bx + 0.22}]}
-            bt_rect met4 [expr {$first - 0.30}] [expr {$ty - $h}] $end [expr {$ty + $h}]
-            bt_via via3 $bx $ty
-            lappend bt(bus_y,$net) $ty
+            if {[dict exists $bt(channels) [expr {$row + 1}]]} {
+                set c [bt_channel_y [expr {$row + 1}]]
+                bt_rect met4 $b1 [expr {$c + $far - 0.085}] $b2 [expr {$y - $bt(bar_half) + 0.05}]
+            }
+        }
+    }
+
+    # Top plates to their tracks
+    set w [expr {$bt(stub_width) / 2.0}]
+    foreach bit {0 1 2 3} {
+        dict for {channel spec} $bt(channels) {
+            set track [bt_track $channel $bit]
+            if {$track eq ""} continue
+            lassign $track - lo hi
+            foreach row [list [expr {$channel - 1}] $channel] {
+                set y [bt_row_y $row]
+                if {$row < $channel} {
+                    set y1 [expr {$y - $bt(plate_half)}]
+                    set y2 $lo
+                } else {
+                    set y1 [expr {$y + $bt(plate_half)}]
+                    set y2 $hi
+                }
+                foreach column [bt_crossings $row $channel] {
+                    if {[bt_code $row $column] != $bit} continue
+                    set x [bt_stub_x $column]
+                    bt_rect met4 [expr {$x - $w}] $y1 [expr {$x + $w}] $y2
+                }
+            }
         }
     }
 }
 
 # ------------------------------------------------------------------------------
-# Output strap, one half
+# Channels, one half
 # ------------------------------------------------------------------------------
-# The dummy ring closes every way out of the sheet on met3 and met4, so the
-# output leaves under the bottom dummy row on met2 and rises to met4 beyond
-# the outer end of the resistors.
-proc bt_output_half {} {
+# An outer shield runs from the outer bars to the inner strap with a gap at
+# every crossing stub. Beside the tracks of bt(linked_bits) it only links
+# the bars of columns 0 to 5, split where a stub crosses.
+proc bt_shield {y1 y2 crossings linked} {
     global bt
-    set sl [expr {[bt_unit_x -2] - 2.74}]
-    set edge [expr {[bt_unit_y -4] - 2.01}]
-    set right [expr {$bt(ring_tie_x) - 0.65}]
-    set top [expr {[bt_unit_y -5] - 1.81 - 1.40}]
+    set start [bt_bar 0 left]
+    if {$linked} {
+        foreach column $crossings {
+            bt_rect met4 $start $y1 [bt_bar [expr {$column - 1}] right] $y2
+            set start [bt_bar $column left]
+        }
+        bt_rect met4 $start $y1 [bt_bar 5 right] $y2
+        return
+    }
+    set gap [expr {$bt(stub_width) / 2.0 + $bt(shield_clearance)}]
+    foreach column $crossings {
+        set x [bt_stub_x $column]
+        bt_rect met4 $start $y1 [expr {$x - $gap}] $y2
+        set start [expr {$x + $gap}]
+    }
+    bt_rect met4 $start $y1 [lindex $bt(inner_strap_x) 1] $y2
+}
+
+proc bt_channels_half {} {
+    global bt
+    lassign $bt(shield_offset) near far
+    set edge [expr {[bt_column_x 6] + [lindex $bt(sheet_margin) 0]}]
+    set end [expr {-$bt(terminal_x) + 0.19}]
+    dict for {channel spec} $bt(channels) {
+        set c [bt_channel_y $channel]
+        set tracks [bt_tracks_of $channel]
+
+        # Outer and middle shields, joined at the outer bars
+        set upper [lindex $tracks 0 0]
+        set lower [lindex $tracks end 0]
+        bt_shield [expr {$c + $near}] [expr {$c + $far}] \
+            [bt_crossings [expr {$channel - 1}] $channel] [expr {$upper in $bt(linked_bits)}]
+        bt_shield [expr {$c - $far}] [expr {$c - $near}] \
+            [bt_crossings $channel $channel] [expr {$lower in $bt(linked_bits)}]
+        if {[dict exists $spec shield]} {
+            lassign [dict get $spec shield] lo hi
+            bt_shield [expr {$c + $lo}] [expr {$c + $hi}] {} 0
+        }
+        bt_rect met4 [bt_bar 0 left] [expr {$c - $far - 0.10}] [bt_bar 0 right] [expr {$c + $far + 0.10}]
+
+        # Tracks, widened beyond the sheet to take their vias
+        foreach track $tracks {
+            lassign $track bit lo hi via
+            set first $edge
+            foreach row [list [expr {$channel - 1}] $channel] {
+                foreach column [bt_crossings $row $channel] {
+                    if {[bt_code $row $column] != $bit} continue
+                    set first [expr {min($first, [bt_stub_x $column] - $bt(stub_width) / 2.0)}]
+                }
+            }
+            bt_rect met4 $edge [expr {min($lo, $via - 0.19)}] $end [expr {max($hi, $via + 0.19)}]
+            bt_rect met4 $first $lo $edge $hi
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Mid channels, one half
+# ------------------------------------------------------------------------------
+# The mid tracks cross the centre line and join the two halves.
+proc bt_mid_half {} {
+    global bt
+    set h [expr {$bt(mid_width) / 2.0}]
+    set left [expr {[bt_stub_x 0] - $bt(plate_half)}]
+    for {set channel 1} {$channel <= 4} {incr channel} {
+        set c [bt_channel_y $channel]
+        bt_rect met4 $left [expr {$c - $h}] 0 [expr {$c + $h}]
+    }
+    set reach [expr {$h - $bt(mid_overlap)}]
+    for {set row 0} {$row <= 4} {incr row} {
+        set y [bt_row_y $row]
+        for {set column 1} {$column <= 5} {incr column} {
+            if {[bt_code $row $column] ne "f"} continue
+            set x [bt_stub_x $column]
+            if {$row > 0} {
+                bt_rect met4 [expr {$x - $h}] [expr {$y + $bt(plate_half)}] \
+                    [expr {$x + $h}] [expr {[bt_channel_y $row] - $reach}]
+            }
+            if {$row < 4} {
+                bt_rect met4 [expr {$x - $h}] [expr {[bt_channel_y [expr {$row + 1}]] + $reach}] \
+                    [expr {$x + $h}] [expr {$y - $bt(plate_half)}]
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# outp straps, one half
+# ------------------------------------------------------------------------------
+proc bt_outp_half {} {
+    global bt
+    lassign $bt(shield_offset) near far
+
+    # Inner straps between the shields, one per row
+    lassign $bt(inner_strap_x) x1 x2
+    for {set row 4} {$row <= 8} {incr row} {
+        if {$row == 4} {
+            set top [expr {[bt_channel_y 4] - $bt(mid_width) / 2.0 - $bt(shield_clearance)}]
+        } else {
+            set top [expr {[bt_channel_y $row] - $near}]
+        }
+        if {$row == 8} {
+            set bottom $bt(inner_strap_bottom)
+        } else {
+            set bottom [expr {[bt_channel_y [expr {$row + 1}]] + $near}]
+        }
+        bt_rect met4 $x1 $bottom $x2 $top
+    }
+
+    # Riser from the sheet to the port
+    lassign $bt(riser) x1 y1 x2 y2
+    set sheet [expr {[bt_row_y 8] - [lindex $bt(sheet_margin) 1]}]
+    bt_rect met3 $x1 $y1 $x2 [expr {$sheet + 0.05}]
+    bt_rect via3 [expr {$x1 + 0.20}] [expr {$y1 + 0.20}] [expr {$x2 - 0.20}] [expr {$y2 - 0.20}]
+    bt_rect met4 $x1 0 $x2 $y2
     lassign $bt(out_x) left inner
-    set lower [expr {$top - 3.30}]
-
-    # Sheet edge into met2
-    bt_rect met3 $sl [expr {$edge - 0.32}] $right $edge
-    bt_rect via2 [expr {$sl + 0.20}] [expr {$edge - 0.28}] [expr {$right - 0.20}] $edge
-    bt_rect met2 $sl $lower $right [expr {$edge + 0.05}]
-    bt_rect met2 [expr {$left + 2.60}] $lower $right $top
-
-    # Up to met4 below the ring
-    bt_rect met3 [expr {$left + 2.60}] $lower $right $top
-    bt_rect via2 [expr {$left + 2.80}] [expr {$lower + 0.20}] [expr {$right - 0.20}] [expr {$top - 1.80}]
-    bt_rect via3 [expr {$left + 2.80}] [expr {$top - 1.50}] [expr {$right - 0.20}] [expr {$top - 0.20}]
-    bt_rect met4 $left 0 $right $top
     bt_rect met4 $left 0 $inner $bt(out_height)
+}
+
+# ------------------------------------------------------------------------------
+# Bias feeds, one half
+# ------------------------------------------------------------------------------
+# Each feed drops on met2 from its track vias to the head of its resistor.
+# Bits 2 and 3 have wide feeds under the sheet, whose capacitance to outp
+# evens out the per-unit weights of the bits.
+proc bt_feeds_half {} {
+    global bt
+    set edge [expr {[bt_column_x 6] + [lindex $bt(sheet_margin) 0]}]
+    set y0 $bt(feed_bottom)
+    set head_lo [expr {$bt(resistor_top) - 2.785}]
+    set head_hi [expr {$bt(resistor_top) - 0.68}]
+    dict for {bit feed} $bt(feeds) {
+        lassign $feed fx width vx
+        set top $y0
+        dict for {channel spec} $bt(channels) {
+            set track [bt_track $channel $bit]
+            if {$track eq ""} continue
+            set vy [lindex $track 3]
+            if {$vx < $edge} {
+                bt_hole met3 $vx $vy [expr {0.50 + 2 * $bt(sheet_clearance)}]
+            }
+            bt_stack $vx $vy
+            if {$vx != $fx} {
+                bt_rect met2 $fx [expr {$vy - 0.16}] $vx [expr {$vy + 0.16}]
+            }
+            set top [expr {max($top, $vy)}]
+        }
+        set h [expr {$width / 2.0}]
+        bt_rect met2 [expr {$fx - $h}] $y0 [expr {$fx + $h}] $top
+        set hx $bt(first,$bit)
+        if {abs($hx - $fx) > 0.001} {
+            bt_rect met2 $fx [expr {$y0 - 0.16}] $hx [expr {$y0 + 0.16}]
+        }
+        bt_head_tap $hx $head_lo $head_hi $y0
+    }
+
+    # Shields, tied to the sheet or, beyond it, to the inner straps
+    set h [expr {$bt(feed_shield_width) / 2.0}]
+    foreach shield $bt(feed_shields) {
+        lassign $shield x y1 y2 ties
+        bt_rect met2 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+        foreach y $ties {
+            if {$x < $edge} {bt_via via2 $x $y} else {bt_stack $x $y}
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Switch column
 # ------------------------------------------------------------------------------
-proc bt_switch {bit row} {
+# With viasrc -45 and viadrn +45 the kit puts the source contacts on the
+# lower half of each finger and the drain contacts on the upper half, so
+# the left_k strap runs below the centre of the fingers and the right_k
+# strap above it without crossing.
+proc bt_switch {bit channel y nf w} {
     global bt
-    set w  [dict get $bt(switch_finger_width) $bit]
-    set y  [bt_unit_y $row]
-    set nf $bt(switch_fingers)
-    set h  [expr {$w / 2.0}]
-    set name [string map {- m} sw${bit}_$row]
-    bt_device $name sky130_fd_pr__nfet_01v8 0 $y w $w l 0.15 nf $nf guard 1
+    set h [expr {$w / 2.0}]
+    set half [bt_device sw${bit}_$channel sky130_fd_pr__nfet_01v8 0 $y \
+        w $w l 0.15 nf $nf guard 1 viasrc -45 viadrn +45]
 
     # Gate contacts alternate between the two ends of the fingers, so both
     # rows of contacts are strapped and taken up to the gate line
     set gx [dict get $bt(gate_x) $bit]
-    bt_rect met1 -1.25 [expr {$y + $h + 0.16}] 1.25 [expr {$y + $h + 0.45}]
-    bt_rect met1 -1.585 [expr {$y - $h - 0.45}] 1.585 [expr {$y - $h - 0.16}]
+    set gw [expr {max(1.25, 0.24 * ($nf - 1) + 0.16)}]
+    bt_rect met1 -$gw [expr {$y + $h + 0.16}] $gw [expr {$y + $h + 0.45}]
+    bt_rect met1 -$gw [expr {$y - $h - 0.45}] $gw [expr {$y - $h - 0.16}]
     foreach side {1 -1} {
         set y1 [expr {$y + ($h + 0.305) * $side}]
         set y2 [expr {$y + ($h + 0.75) * $side}]
@@ -322,55 +596,36 @@ proc bt_switch {bit row} {
     lappend bt(gate_top,$bit) [expr {$y + $h + 0.75}]
 
     # Even stripes to left_k, odd to right_k
-    set d [expr {$w < 2 ? 0.25 : ($w < 4 ? 0.70 : 1.00)}]
+    set d [expr {$bt(terminal_offset) * $w}]
     set x0 [expr {-0.24 * $nf}]
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x0 + 0.48 * $i}]
-        set sy [expr {$i % 2 == 0 ? $y + $d : $y - $d}]
+        set sy [expr {$i % 2 == 0 ? $y - $d : $y + $d}]
         bt_via via1 $sx $sy
     }
-    set bx [dict get $bt(bus_x) $bit]
+    set tx $bt(terminal_x)
     set xe [expr {-$x0 - 0.32}]
-    foreach side {1 -1} {
-        set save $bt(mirror)
-        if {$side < 0} {set bt(mirror) [expr {!$save}]}
-        set sy [expr {$y + $d * $side}]
-        bt_rect met2 $bx [expr {$sy - 0.16}] $xe [expr {$sy + 0.16}]
-        bt_via via2 $bx $sy
-        set bt(mirror) $save
+    bt_rect met2 -$tx [expr {$y - $d - 0.16}] $xe [expr {$y - $d + 0.16}]
+    bt_rect met2 -$xe [expr {$y + $d - 0.16}] $tx [expr {$y + $d + 0.16}]
+    bt_via via2 -$tx [expr {$y - $d}]
+    bt_via via2 $tx [expr {$y + $d}]
+
+    # Straps to the tracks on met3
+    set ty [lindex [bt_track $channel $bit] 3]
+    set lo [expr {min($y - $d, $ty) - 0.19}]
+    set hi [expr {max($y + $d, $ty) + 0.19}]
+    foreach x [list -$tx $tx] {
+        bt_rect met3 [expr {$x - 0.19}] $lo [expr {$x + 0.19}] $hi
+        bt_via via3 $x $ty
     }
-    lappend bt(bus_y,$bit) [expr {$y + $d}] [expr {$y - $d}]
 
     # Guard ring to the vss strips
-    set ry [expr {$y - $h - 0.785}]
-    foreach side {1 -1} {
-        set x [expr {$bt(switch_ring_x) * $side}]
-        bt_via mcon $x $ry
-        bt_via via1 $x $ry
-        bt_rect met2 $x [expr {$ry - 0.16}] [expr {-$bt(strip_x) * $side}] [expr {$ry + 0.16}]
+    set ring [expr {$half - 0.265}]
+    set strip [expr {$bt(resistor_inner_x) + 0.085}]
+    foreach side {-1 1} {
+        bt_via mcon [expr {$ring * $side}] $y
+        bt_rect met1 [expr {$strip * $side}] [expr {$y - 0.145}] [expr {$ring * $side}] [expr {$y + 0.145}]
     }
-}
-
-# ------------------------------------------------------------------------------
-# Buses from the channel tracks to the switches and resistors
-# ------------------------------------------------------------------------------
-proc bt_buses {} {
-    global bt
-    dict for {net bx} $bt(bus_x) {
-        set ys [lsort -real $bt(bus_y,$net)]
-        set lo [expr {[lindex $ys 0] - 0.25}]
-        set hi [expr {[lindex $ys end] + 0.25}]
-        if {$net eq "mid"} {set end $bt(mid_y)} else {set end [dict get $bt(left_y) $net]}
-        set h [expr {[dict get $bt(bus_width) $net] / 2.0}]
-        set f [expr {$bt(feeder_width) / 2.0}]
-        foreach m {0 1} {
-            set bt(mirror) $m
-            bt_rect met3 [expr {$bx - $h}] $lo [expr {$bx + $h}] $hi
-            bt_rect met3 [expr {$bx - $f}] $end [expr {$bx + $f}] $lo
-            bt_via via2 $bx $end
-        }
-    }
-    set bt(mirror) 0
 }
 
 # ------------------------------------------------------------------------------
@@ -395,7 +650,8 @@ proc bt_head_tap {x head_lo head_hi y} {
     bt_via via1 $x $y
 }
 
-# Heads are 2.1 um of met1 starting 0.68 um inside the guard ring
+# Heads are 2.1 um of met1 starting 0.68 um inside the guard ring. The
+# first segment of a bit takes its feed and the last one its hold track.
 proc bt_resistor_half {} {
     global bt
     set bottom [expr {$bt(resistor_bottom) + 1.73}]
@@ -411,11 +667,16 @@ proc bt_resistor_half {} {
             bt_strap $b $a [expr {$j % 2 == 0 ? $bottom : $top}]
         }
         set last [expr {$first - $n + 1}]
-        bt_head_tap [bt_segment_x $first] $head_lo $head_hi [dict get $bt(left_y) $bit]
         bt_head_tap [bt_segment_x $last] $head_lo $head_hi [dict get $bt(hold_y) $bit]
         set bt(first,$bit) [bt_segment_x $first]
         set bt(last,$bit) [bt_segment_x $last]
         set i [expr {$last - 1}]
+    }
+
+    # Guard ring contacts under the vss strip
+    set gx [expr {-$bt(resistor_inner_x) - 0.085}]
+    for {set y 4.60} {$y < $bt(resistor_top)} {set y [expr {$y + 4.20}]} {
+        bt_pad mcon $gx $y 0.17
     }
 }
 
@@ -430,56 +691,62 @@ proc bt_resistors {} {
         bt_resistor_half
     }
     set bt(mirror) 0
+}
 
-    # Rmid, mid at its left end and vss at its right end
+# Rmid sits in the centre column under the mid channels, mid at its left
+# end and vss at its right end
+proc bt_rmid {} {
+    global bt
     set rw [expr {4.14 + ($bt(rmid_segments) - 4) * $bt(segment_pitch)}]
     set rh [expr {$bt(rmid_length) + 5.46}]
-    set cy [expr {$bt(resistor_top) - $rh / 2.0}]
+    set cy [expr {$bt(rmid_top) - $rh / 2.0}]
     bt_device rmid sky130_fd_pr__res_high_po_0p35 0 $cy \
         l $bt(rmid_length) nx $bt(rmid_segments) guard 1
     set x0 [expr {-$rw / 2.0 + 0.825}]
-    set bottom [expr {$bt(resistor_top) - $rh + 1.73}]
-    set top [expr {$bt(resistor_top) - 1.73}]
+    set bottom [expr {$bt(rmid_top) - $rh + 1.73}]
+    set top [expr {$bt(rmid_top) - 1.73}]
     for {set j 0} {$j < $bt(rmid_segments) - 1} {incr j} {
         set a [expr {$x0 + $bt(segment_pitch) * $j}]
         bt_strap $a [expr {$a + $bt(segment_pitch)}] [expr {$j % 2 == 0 ? $bottom : $top}]
     }
-    bt_head_tap $x0 [expr {$bt(resistor_top) - 2.785}] [expr {$bt(resistor_top) - 0.68}] $bt(mid_y)
+    bt_head_tap $x0 [expr {$bt(rmid_top) - 2.785}] [expr {$bt(rmid_top) - 0.68}] $bt(mid_y)
+    bt_stack $x0 $bt(mid_y)
     bt_rect li [expr {-$x0 + 0.175}] [expr {$top - 0.25}] [expr {$rw / 2.0 - 0.17}] [expr {$top + 0.25}]
 
-    # Rmid ring to resistor rings
-    set yt [expr {$bt(resistor_top) - $rh + 4.75}]
+    # Guard ring to the vss strips
     foreach m {0 1} {
         set bt(mirror) $m
         set a [expr {-$bt(resistor_inner_x) - 0.085}]
         set b [expr {-$rw / 2.0 + 0.085}]
-        bt_via mcon $a $yt
-        bt_via mcon $b $yt
-        bt_rect met1 $a [expr {$yt - 0.145}] $b [expr {$yt + 0.145}]
+        bt_via mcon $b $cy
+        bt_rect met1 $a [expr {$cy - 0.145}] $b [expr {$cy + 0.145}]
     }
     set bt(mirror) 0
 }
 
 # ------------------------------------------------------------------------------
-# Tracks between the buses, the resistors and the drivers
+# Hold tracks and vss strips
 # ------------------------------------------------------------------------------
 proc bt_tracks {} {
     global bt
-    set h [expr {$bt(track_width) / 2.0}]
+    set h [expr {$bt(hold_width) / 2.0}]
     foreach bit {0 1 2 3} {
-        set y [dict get $bt(left_y) $bit]
-        set bx [dict get $bt(bus_x) $bit]
-        foreach m {0 1} {
-            set bt(mirror) $m
-            bt_rect met2 [expr {$bt(first,$bit) - 0.16}] [expr {$y - $h}] [expr {$bx + 0.19}] [expr {$y + $h}]
-        }
-        set bt(mirror) 0
         set y [dict get $bt(hold_y) $bit]
         set x [expr {abs($bt(last,$bit)) + 0.16}]
         bt_rect met2 -$x [expr {$y - $h}] $x [expr {$y + $h}]
     }
-    set x [expr {abs([dict get $bt(bus_x) mid]) + 0.19}]
-    bt_rect met2 -$x [expr {$bt(mid_y) - $h}] $x [expr {$bt(mid_y) + $h}]
+}
+
+# The vss strips run up the inner edges of the resistor guard rings and on
+# past the switches to Rmid
+proc bt_strips {} {
+    global bt
+    set x [expr {-$bt(resistor_inner_x) - 0.085}]
+    foreach m {0 1} {
+        set bt(mirror) $m
+        bt_rect met1 [expr {$x - 0.145}] [dict get $bt(row_y) 0] [expr {$x + 0.145}] $bt(strip_top)
+    }
+    set bt(mirror) 0
 }
 
 # ------------------------------------------------------------------------------
@@ -641,6 +908,7 @@ proc bt_ports {} {
     bt_label outn met4 [expr {-$x2}] 0 [expr {-$x1}] $bt(out_height)
 }
 
+
 # ------------------------------------------------------------------------------
 # Top level of the block
 # ------------------------------------------------------------------------------
@@ -654,7 +922,9 @@ proc draw_banktank {} {
     select clear
     set bt(port_table) {}
     set bt(mirror) 0
-    set bt(centre_x) [expr {2.74 - [bt_unit_x -3]}]
+    bt_unit_geometry
+    bt_fillers
+    set bt(centre_x) [expr {[lindex $bt(sheet_margin) 0] - [bt_column_x 0]}]
     set bt(resistor_width) [expr {4.14 + ($bt(segments) - 4) * $bt(segment_pitch)}]
     set bt(resistor_top) [expr {$bt(resistor_bottom) + $bt(segment_length) + 5.46}]
 
@@ -667,20 +937,22 @@ proc draw_banktank {} {
     delete
     select clear
 
+    # The feeds land on the resistor heads, so the resistors come first
+    bt_resistors
     foreach m {1 0} {
         set bt(mirror) $m
-        foreach net {0 1 2 3 mid} {set bt(bus_y,$net) {}}
         bt_array_half
-        bt_output_half
+        bt_channels_half
+        bt_mid_half
+        bt_outp_half
+        bt_feeds_half
     }
     set bt(mirror) 0
-    dict for {bit rows} $bt(switch_rows) {
-        set bt(gate_top,$bit) {}
-        foreach row $rows {bt_switch $bit $row}
-    }
-    bt_buses
-    bt_resistors
+    foreach bit {0 1 2 3} {set bt(gate_top,$bit) {}}
+    foreach switch $bt(switches) {bt_switch {*}$switch}
+    bt_rmid
     bt_tracks
+    bt_strips
     foreach bit {0 1 2 3} {bt_driver $bit}
     bt_lines
     bt_ports
