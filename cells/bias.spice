@@ -118,10 +118,11 @@ XNhgoff bn_hg  hgoff  vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * Low-gain master
 * ------------------------------------------------------------------------------
-XPlg    bn_lg  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=56    l=0.5   nf=14
-+       ad=8.12   as=9.28   pd=60.06  ps=68.64
-* 14 fingers set the LG unit current (70 uA at tt), which centres the
-* low-gain figure in its window across the corners with the extracted tank
+XPlg    bn_lg  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=48    l=0.5   nf=12
++       ad=6.96   as=8.12   pd=51.48  ps=60.06
+* 12 fingers set the LG unit current (60 uA at tt). The extracted low-gain
+* figure spreads 6.4 dB over the corners against a 6 dB window, so it is
+* centred and misses narrowly at both cold corners.
 XNlgc   bn_lg  ncas   lgmid  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
 XNlgb   lgmid  bn_lg  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1

@@ -48,7 +48,7 @@ variable devices {
     XNhgc     n     8      0.15   2   2      bn_hg  ncas   hgmid
     XNhgb     n     4      1      1   1      hgmid  bn_hg  vss
     XNhgoff   n     1      0.15   1   1      bn_hg  hgoff  vss
-    XPlg      p     56     0.5    14  14     bn_lg  vpt    vdd
+    XPlg      p     48     0.5    12  12     bn_lg  vpt    vdd
     XNlgc     n     4      0.15   1   1      bn_lg  ncas   lgmid
     XNlgb     n     4      1      1   1      lgmid  bn_lg  vss
     XNlgoff   n     1      0.15   1   1      bn_lg  pdi    vss
@@ -88,7 +88,7 @@ variable rows {
         {XPcopy 1} {XPref2 1} {XPref1 1} {~XPref1 1}
         {gap 11.2 top}
         {~XPhg 1} {XPhg 2} {XPrep 2} {XPlg 2} {XPhg 2} {XPhg 2} {XPrep 2}
-        {XPlg 2} {XPhg 2} {XPlg 2} {XPdist 2} {XPlg 2} {XPcas 2} {XPlg 2}
+        {XPlg 2} {XPhg 2} {XPlg 1} {XPdist 2} {XPlg 2} {XPcas 2} {XPlg 1}
         {XPhg 2} {XPlg 2}
         {XPrep 2} {XPhg 2} {XPhg 2} {XPlg 2} {XPrep 2} {XPhg 2} {~XPhg 1}
     }

@@ -20,7 +20,7 @@ namespace eval core {
 # ------------------------------------------------------------------------------
 
 # Block sizes and ports, in um from each block's lower-left corner
-variable bias_size      {137.04 64.23}
+variable bias_size      {135.46 64.23}
 variable pairsinks_size {59.8 62.1}
 variable banktank_size  {99.36 92.02}
 variable bias_centre      65.655
