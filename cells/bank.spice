@@ -7,7 +7,8 @@
 * ------------------------------------------------------------------------------
 .subckt bank_unit top bottom
 XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.4  l=3.4
-* 25 fF leaves a 24 fF step per side once the off switch is in series
+* 25 fF, with the coupling of its shielded track to the output, makes a
+* step of about 27 fF per side once the off switch is in series
 .ends
 * Every unit has its top plate on the switch node, or on mid in the fixed
 * tank, in both halves. The met3 bottom plate and its substrate

@@ -55,8 +55,9 @@ b = [RULE, '* bank.spice  Four-bit MIM tuning bank, typed out by bank_gen.py', R
 section(b, 'Unit capacitor')
 b += ['.subckt bank_unit top bottom',
       'XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=%s  l=%s' % (fmt(side), fmt(side)),
-      '* %.0f fF leaves a 24 fF step per side once the off switch is in series'
+      '* %.0f fF, with the coupling of its shielded track to the output, makes a'
       % cunit,
+      '* step of about 27 fF per side once the off switch is in series',
       '.ends',
       '* Every unit has its top plate on the switch node, or on mid in the fixed',
       '* tank, in both halves. The met3 bottom plate and its substrate',

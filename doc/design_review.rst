@@ -5,7 +5,7 @@ ophrys-tank design review
 1 Findings
 ==========
 
-The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic).
+The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core). The rows R10 to R14 come from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -66,3 +66,28 @@ The plan of the macro was reviewed before design by reading it against the speci
      - medium
      - The project row ``pd_current`` holds the settled supply current with pd asserted to 1 uA at every corner.
      - ``main`` in run A: 0.0006 to 0.0051 uA.
+   * - R10
+     - The two halves of the tank put different MIM plates on the outputs, so the extracted bottom-plate capacitance would sit on a switch node on one side and on outn on the other.
+     - high
+     - Every bank and fixed unit has its top plate on the switch node or on mid in both halves, and the drawn halves are mirror images.
+     - ``trimmed`` prints ``output_cm_ratio`` at 2.44 GHz: 0.0016 at every corner in run B (extracted).
+   * - R11
+     - mu approached 1 near 10 GHz, the sweep stopped there, and about 14 fF of output-to-opposite-gate coupling would make the two-port potentially unstable near 20 GHz.
+     - high
+     - The stability sweep runs to 20 GHz with the project row ``stability_wide``. Output and gate nets do not cross in the layout. The extraction then showed 7.3 fF from each input to its own output, which put mu at 0.974, so a 2 um MIM from each output to the opposite input was added.
+     - ``stability_wide`` in run B: least mu 1.0014 (ss_cold and ss_hot). The ``coupling`` bench prints 1.26 fF from outn to gp and from outp to gn beside the 20 fF Cn.
+   * - R12
+     - The noise figure counts the mixer model's noise, which the plan left out.
+     - low
+     - ``nf_db`` stays as built, and ``nf_twoport_db`` is the same .noise run with the mixer resistors at ``noisy=0``.
+     - ``tests/test_noise_pad.py`` checks in ngspice that ``noisy=0`` loads add no noise while the source does. Run B: 4.23 and 4.10 dB at tt, 5.11 and 4.96 dB at ss_hot.
+   * - R13
+     - The noise figure had 0.22 dB of margin at ss_hot before layout.
+     - high
+     - Two recorded attempts at a lower sink gm. The second is kept: bottom devices of 60 um at 80 uA a unit and the pair's source raised to 0.55 V.
+     - Schematic at commit e012911: 4.11 dB at tt and 4.89 dB at ss_hot. Run B: 4.23 dB at tt and 5.11 dB at ss_hot.
+   * - R14
+     - The trim bench picks from the same AC table as the exhaustive sweep, so it can hardly miss.
+     - medium
+     - Not built yet. The procedure is to read the macro through its pins in one transient.
+     - Listed in the pending list (trim_time_domain).

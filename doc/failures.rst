@@ -5,7 +5,7 @@ ophrys-tank failures
 1 Design failures
 =================
 
-Each failure met while the macro was built is listed with its cause and its fix. The figures come from the benches named, on the schematic.
+Each failure met while the macro was built is listed with its cause and its fix. The figures come from the benches named, on the schematic unless the entry names an extracted run.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +41,18 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - The noise figure read 0.12 to 0.17 dB high at the four corners.
      - ngspice 45 adds 27 C to a resistor's own temp, so temp=16.85 put the source resistors at 317 K in place of 290 K.
      - temp=-10.15, with an ngspice test of a 6 dB pad at 85 C and of the source alone at -40 C.
+   * - The noise figure had 0.22 dB of margin at ss_hot (5.28 dB) before layout, and 4.54 dB at tt against the 4 dB stretch row.
+     - The sink bottom devices (120 um, l = 1 um, about 0.24 V of overdrive) contributed 0.79 of the noise factor of 2.84 at tt and 0.83 of 3.37 at ss_hot, from .noise of the whole macro at code 0 (scratch decks on the schematic).
+     - Three sizes were tried. Attempt 1 was the current sink with 80 um bottom devices (4.25 dB at tt, 5.01 dB at ss_hot). Attempt 2 was 60 um at twice the master current, the replica source raised to 0.55 V and the cascode gate raised with it (4.10 dB at tt, 4.87 dB at ss_hot, XPrep 37 mV from triode at ss_hot). Attempt 2 is kept. A longer bottom device needs headroom that the 1.62 V supply does not leave, so it was not tried.
+   * - The first extracted core put the tank 200 MHz low at tt, with a span of 7.0 % at ff_cold and a least step of 14.5 MHz (``signoff run`` on commit b0272b3).
+     - The bank's switch nodes coupled to each other (up to 9 fF from left3 to right3), and left2 coupled 13 fF to mid, which is a virtual ground. Both add to the off capacitance of a bit and make the steps depend on the other bits.
+     - The bank array was redrawn with shielded channels, one switch per track and each bias feed on its own, so every coupling between different switch nodes is under 0.3 fF. The unit was then shrunk from 3.62 to 3.4 um so that the largest step at ff_cold stays under 36 MHz.
+   * - The extracted two-port had a least mu of 0.974 from 10 to 20 GHz at ss_cold.
+     - About 7.3 fF from each input to its own output, mostly drain-to-source coupling inside the 16-finger common-gate devices.
+     - A 2 um MIM (9.5 fF) from each output to the opposite input cancels it for the differential signal. Least mu from 10 to 20 GHz is then 1.0014 or more.
+   * - The extracted low-gain gain fell to -8.8 dB at ss_cold.
+     - With the tank low at the slow corners, 2.44 GHz sits on the skirt of the tank in low gain.
+     - The tank was re-centred as far as the largest step allows, and the low-gain current raised from 45 to 60 uA. The figure still spreads 6.4 dB over the corners against a 6 dB window and misses narrowly at both cold corners (section 4).
 
 2 Bench failures
 ================
@@ -59,16 +71,38 @@ Each failure met while the macro was built is listed with its cause and its fix.
      - Gear integration with a 1 ns step limit damped the tank between steps.
      - Trapezoidal integration, as ngspice defaults, reads 0.6 dB under the AC gain.
 
-3 Targets still missed
+3 Layout failures
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first assembly of the core shorted pd to vss in LVS.
+     - The top level reused the pair block's rectangle procedure, which adds that block's centre offset, so every top-level pin landed 29.9 um to the right.
+     - The top level has its own drawing procedures.
+   * - A block redrawn in a used folder failed LVS.
+     - Magic reloaded the stale .mag of the block from the folder and drew the new layout over it.
+     - ``make layout`` draws in an emptied folder.
+   * - A second ``gds write`` in one Magic session lost the poly resistor marker (86/20), so LVS saw a generic poly resistor.
+     - Behaviour of Magic 8.3 seen here.
+     - The layout script writes the GDS once.
+
+4 Targets still missed
 ======================
 
-The design targets below are not locked rows, and are missed at one corner.
+The figures below are missed on the extracted core in the run ``make signoff`` on commit 3252e8a.
 
-- The low-gain gain rises by 1.35 dB at ss_cold when the input goes from -40 to -20 dBm, over the 1 dB target (``main`` bench). At tt it rises 0.94 dB.
-- The gate drive is 1.54 at ff_cold, under the 1.6 target, while it is 1.66 at tt and 1.76 at ss_hot (``trimmed`` bench).
-- The noise figure stretch row of 4 dB at tt is missed. Replacing both sinks by ideal current sources in a copy of the ``trimmed`` deck lowered the noise figure by 1.6 dB at tt, so the sinks' channel noise dominates. Their gm can only fall with a larger overdrive, which the 0.52 V at the pair's sources does not leave room for.
+- The low-gain row (-4 to +2 dB) is missed at ss_cold (-4.33 dB) and at ff_cold (+2.04 dB). Three settings were recorded on the extracted core. With 45 uA a side and the first bank layout the figure was -8.84 dB at ss_cold. With 70 uA and the shrunk bank unit it spread from -3.11 dB (ss_cold) to +3.22 dB (ff_cold). With 60 uA, the setting kept, it spreads from -4.33 to +2.04 dB. The spread of 6.4 dB exceeds the 6 dB window, so no current meets it. The tank causes most of it: at ss_cold with res and cap low the same circuit reads -0.74 dB, so the low tank of the cap-high corners at the high-gain trim code costs about 3.5 dB.
+- The low-gain gain rises by 1.46 dB at ss_cold when the input goes from -40 to -20 dBm, over the 1 dB target (``main`` bench). At tt it rises 0.76 dB.
+- The gate drive is 1.53 at ff_cold, under the 1.6 target, while it is 1.65 at tt and 1.73 at ss_hot (``trimmed`` bench).
+- The noise figure stretch row of 4 dB at tt reads 4.23 dB. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
+- The centre of the tank (code 8) lies 170.7 MHz below 2.4425 GHz at tt, over the 100 MHz stretch row. The largest step at ff_cold (34.7 MHz against 36 MHz) caps how high the band can sit, so the band was not raised further.
 
-4 Corners run for the tank
+5 Corners run for the tank
 ==========================
 
-The ``tune`` bench was run at ff_cold, ss_cold and ss_hot before the rest of the macro was closed. The figures of the final tank at every corner are in the results document, section 3.
+The ``tune`` bench was run at ff_cold, ss_cold and ss_hot before the rest of the macro was closed. The figures of the extracted tank at every corner are in the results document, section 3, and at the crossings in the crossings document.

@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYERS = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH = 1200
+WIDTH = 700
 
 # Drawing layers shown, by GDS layer and datatype; implants and markers are left out
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),

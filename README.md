@@ -25,7 +25,7 @@ The macro has the pins below. Control pins are static CMOS levels at vdd.
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | input | RF input, common-gate sources, DC set inside (about 0.52 V), AC-coupled off chip |
+| inp, inn | input | RF input, common-gate sources, DC set inside (about 0.55 V), AC-coupled off chip |
 | outp, outn | output | RF output to the mixer, DC at vdd through the coils |
 | hg | input | gain mode, 1 = high gain, 0 = low gain |
 | pd | input | power-down, 1 = every current off |
@@ -35,50 +35,61 @@ The macro has the pins below. Control pins are static CMOS levels at vdd.
 
 ## 2 Results at the typical corner
 
-The figures below come from the schematic (no layout has been drawn yet), from the run `signoff run signoff/ophrys_tank.toml` on commit ac08168, at tt (1.80 V, 27 C), with the trim code found by each bench. Worst figures over the four corners of that run are in `doc/results.rst`.
+The figures below come from the drawn and extracted core (capacitance only), from the run `make signoff` on commit 3252e8a, at tt (1.80 V, 27 C), with the trim code found by each bench. Worst figures over the four corners of that run are in `doc/results.rst`, and the crossings of process, supply, temperature and passives in `doc/crossings.rst`.
 
 | Figure | Limit | tt | Unit | Bench |
 |---|---|---|---|---|
-| High-gain gain, least over 2.405 to 2.480 GHz, after trim | >= 14 | 19.53 | dB | trimmed |
-| S11, greatest over the band, high gain | <= -9 | -15.34 | dB | trimmed |
-| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch) | 4.54 | dB | trimmed |
-| Low-gain gain at 2.44 GHz | -4 to +2 | -1.70 | dB | trimmed |
-| Gate drive \|v(gp) - v(inp)\| / \|v(inp)\| at 2.44 GHz | design target >= 1.6 | 1.66 | | trimmed |
-| IIP3, tones at 2.440 and 2.445 GHz | >= -12 | 0.52 | dBm | iip3 |
+| High-gain gain, least over 2.405 to 2.480 GHz, after trim | >= 14 | 19.24 | dB | trimmed |
+| S11, greatest over the band, high gain | <= -9 | -13.56 | dB | trimmed |
+| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch) | 4.23 | dB | trimmed |
+| Noise figure with the mixer model noiseless | | 4.10 | dB | trimmed |
+| Low-gain gain at 2.44 GHz | -4 to +2 | -0.32 | dB | trimmed |
+| Gate drive \|v(gp) - v(inp)\| / \|v(inp)\| at 2.44 GHz | design target >= 1.6 | 1.65 | | trimmed |
+| IIP3, tones at 2.440 and 2.445 GHz | >= -12 | 0.53 | dBm | iip3 |
 | Trim code against the exhaustive sweep | <= 1 | 0 | steps | trim |
-| Supply power, high gain | <= 10 | 4.80 | mW | main |
-| Transient gain after supply ramp | >= 14 | 19.59 | dB | main |
-| Transient gain after power-down and restart | >= 14 | 19.59 | dB | main |
-| Supply current with pd asserted | <= 1 | 0.0027 | uA | main |
-| Low-gain gain change at -20 dBm against -40 dBm | design target within 1 | +0.94 | dB | main |
-| Least mu, 0.1 to 10 GHz, both modes | >= 1 | 1.0087 | | stability |
-| Tuning span | >= 8 | 8.38 | % | tune |
-| Least and greatest tank step | 18 to 36 | 21.5, 34.3 | MHz | tune |
-| Centre frequency at code 8 against 2.4425 GHz | <= 100 (stretch) | 56.2 | MHz | tune |
-| High-gain gain with mismatch, least of 10 samples | >= 14 | 19.09 | dB | trimmed |
-| Least and greatest step with mismatch, 20 samples | 18 to 36 | 21.4, 34.4 | MHz | tune |
+| Supply power, high gain | <= 10 | 4.73 | mW | main |
+| Transient gain after supply ramp | >= 14 | 19.39 | dB | main |
+| Transient gain after power-down and restart | >= 14 | 19.40 | dB | main |
+| Supply current with pd asserted | <= 1 | 0.0040 | uA | main |
+| Least mu, 0.1 to 10 GHz, both modes | >= 1 | 1.0081 | | stability |
+| Least mu, 10 to 20 GHz, both modes | >= 1 | 1.0018 | | stability |
+| Tuning span | >= 8 | 8.43 | % | tune |
+| Least and greatest tank step | 18 to 36 | 20.15, 33.62 | MHz | tune |
+| Centre frequency at code 8 against 2.4425 GHz | <= 100 (stretch) | 170.7 | MHz | tune |
+| Extracted outn to gp coupling beside Cn | reported | 1.26 | fF | coupling |
+| Core area | reported | 34936 | um2 | layout |
 
-Every row of the specification but the model row is met on the schematic at all four corners. The rows still open are listed in `signoff/pending`, which CI prints.
+Every row of the specification is met on the extracted core at all four corners except the model row, which has no bench yet, and the low-gain row, which reads -4.33 dB at ss_cold and +2.04 dB at ff_cold after three recorded attempts. The open rows are listed in `signoff/pending`, which CI prints.
 
-## 3 Sign-off
+## 3 Layout
 
-The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The core is drawn by one Magic script, `layout/ophrys_core.tcl`, from the kit's device generators, and is clean in KLayout's and Magic's DRC and matches its schematic in LVS. It measures 143 x 244 um (34936 um2). The tuning bank sits at the top with its p and n halves mirrored about the centre line and a column of switches between them, the common-gate pair and its sinks in the middle, and the bias generator at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3.
 
-The tools used are ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and scikit-rf, and `signoff`.
+![Layout of ophrys_core](doc/layout.png)
 
-## 4 Use
+## 4 Sign-off
+
+The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. In run B the first ended SIGNOFF PASS and the second SIGNOFF OPEN.
+
+The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and scikit-rf, and `signoff`.
+
+## 5 Use
 
 `make` installs the Python dependencies into `build/venv` and runs the main job, the typical-corner `trimmed` bench, printing its figures.
 
-`make check` runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is the command that CI runs.
+`make check` runs the tests, draws the layout, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is the command that CI runs.
 
-## 5 Layout of the repository
+`make layout` writes `build/layout/ophrys_core.gds`, and `make layout-png` draws `doc/layout.png` from it. `make crossings` runs the crossings, outside CI.
+
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, the core `ophrys_core` and the macro `ophrys_tank` |
+| layout | the Magic script of the core and the script that draws its picture |
+| crossings | the configuration of the crossings |
 | benches | the ngspice decks and their shared surroundings |
 | ophrys | measurements, the trim procedure and its ngspice instrument |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | tests of the Python code, with their inputs in `tests/cases` |
+| tests | tests of the Python code, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | doc | results, design review, failures and run time |
