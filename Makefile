@@ -38,8 +38,8 @@ layout: build/layout/ophrys_core.gds
 build/layout/ophrys_core.gds: $(wildcard layout/*.tcl)
 	rm -rf build/layout/work && mkdir -p build/layout/work
 	cd build/layout/work && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(CURDIR)/layout/ophrys_core.tcl </dev/null
-	test -s build/layout/work/ophrys_core.gds
+	  $(CURDIR)/layout/ophrys_core.tcl </dev/null >magic.log 2>&1 || true
+	test -s build/layout/work/ophrys_core.gds || { tail -20 build/layout/work/magic.log; exit 1; }
 	mv build/layout/work/ophrys_core.gds $@
 
 layout-png: build/layout/ophrys_core.gds
