@@ -2509,10 +2509,8 @@ namespace eval core {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Block sizes and ports, in um from each block's lower-left corner
-variable bias_size      {135.46 64.23}
-variable pairsinks_size {59.8 62.1}
-variable banktank_size  {99.36 92.02}
+# Ports and centre lines, in um from each block's lower-left corner. The
+# block sizes come from their draw procedures.
 variable bias_centre      65.655
 variable pairsinks_centre 29.9
 variable banktank_centre  49.68
@@ -2652,7 +2650,6 @@ proc ring {x1 y1 x2 y2 width} {
 # ------------------------------------------------------------------------------
 
 proc draw {} {
-    variable bias_size; variable pairsinks_size; variable banktank_size
     variable bias_centre; variable pairsinks_centre; variable banktank_centre
     variable bias_top; variable bias_bottom; variable bias_vss; variable bias_vdd
     variable pairsinks_bottom; variable pairsinks_out; variable pairsinks_in
@@ -2661,15 +2658,12 @@ proc draw {} {
     variable lower_channel; variable upper_channel
     variable ring_width; variable ring_clear
 
-    draw_bias
-    draw_pairsinks
-    draw_banktank
+    lassign [draw_bias] bias_w bias_h
+    lassign [draw_pairsinks] pair_w pair_h
+    lassign [draw_banktank] bank_w bank_h
     load ophrys_core -silent
 
     # Blocks on one centre line, bias at the origin
-    lassign $bias_size bias_w bias_h
-    lassign $pairsinks_size pair_w pair_h
-    lassign $banktank_size bank_w bank_h
     set px [expr {$bias_centre - $pairsinks_centre}]
     set py [expr {$bias_h + $lower_channel}]
     set bx [expr {$bias_centre - $banktank_centre}]
