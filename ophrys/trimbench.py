@@ -1,9 +1,11 @@
 # ==============================================================================
-# trimbench.py  Trim procedure run against the ngspice tank
+# trimbench.py  Tester trim of the macro in the time domain
 # ==============================================================================
 
 import os
 import sys
+
+import numpy as np
 
 from ophrys.instrument import InstrumentError, SpiceInstrument
 from ophrys.trim import TrimError, pick, trim
@@ -29,15 +31,27 @@ def main():
                                      run_dir=environment("SIGNOFF_DIR"),
                                      root=os.getcwd(), seed=seed)
         trimmed = trim(instrument)
-        swept = pick(instrument.sweep())
+        readings = instrument.run()
+        swept = pick(readings.sweep)
     except (InstrumentError, TrimError) as error:
         print(f"trimbench: {error}", file=sys.stderr)
         return 1
 
-    print(f"code_error = {abs(trimmed.code - swept.code)}")
-    print(f"code_trim = {trimmed.code}")
-    print(f"code_sweep = {swept.code}")
-    print(f"end_code = {int(trimmed.end_code)}")
+    schedule = instrument.schedule
+    figures = {
+        "code_error": abs(trimmed.code - swept.code),
+        "code_trim": trimmed.code,
+        "code_sweep": swept.code,
+        "end_code": int(trimmed.end_code),
+        "test_time_us": f"{schedule.test_time * 1e6:.3f}",
+        "settle_error_db": f"{np.max(np.abs(readings.tester - readings.check)):.4f}",
+        "reading_error_db": f"{np.max(np.abs(readings.tester - readings.sweep)):.4f}",
+        "wait_ns": f"{schedule.wait * 1e9:g}",
+        "tone_dbm": f"{instrument.tone_dbm:g}",
+        "tran_points": readings.points,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 

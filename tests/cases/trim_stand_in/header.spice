@@ -4,3 +4,4 @@
 
 .temp 27
 .param vdd=1.8
+.option reltol=1e-4
