@@ -33,6 +33,8 @@ Vsig    s       s_tone  dc 0  ac 1
 Bsig    s_tone  0       v = v(tone_amp) * sin(2 * pi * 2.44e9 * time)
 
 .control
+set wr_singlescale
+set wr_vecnames
 alterparam ramp_from = 0
 reset
 save outp outn inp inn vdd vdd#branch
@@ -61,6 +63,10 @@ meas tran supply_hg avg i(vdd) from=20.9u to=21.0u
 meas tran supply_pd avg i(vdd) from=24.0u to=24.3u
 let power_hg_mw = -supply_hg * v(vdd)[length(time) - 1] * 1e3
 let pd_current_ua = -supply_pd * 1e6
+
+* Supply current for the settling after hg falls and after pd is released
+let supply = -i(vdd)
+wrdata main_supply.txt supply
 
 let tran_points = length(time)
 print gain_hg_db gain_lg_db lg_compression_db restart_gain_db power_hg_mw pd_current_ua tran_points

@@ -10,6 +10,8 @@
 * four significant digits in Hz, because ngspice expands $& and set to about
 * that many.
 .control
+set wr_singlescale
+set wr_vecnames
 let freqs = vector(16)
 let code = 0
 while code < 16
@@ -17,6 +19,12 @@ while code < 16
   reset
   ac lin 321 1.6g 3.2g
   let gain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+
+  * Gain curve of every code, one block a code, for the datasheet
+  let gain_code = 0 * gain + code
+  wrdata tune_gain.txt gain_code gain
+  set appendwrite
+
   let peak = vecmax(real(frequency) * (gain ge vecmax(gain)))
   set peak_freq = "$&peak"
   let low = peak - 2e6
@@ -27,6 +35,7 @@ while code < 16
   let freqs[code] = $peak_freq + 2e6 * (fine[0] - fine[2]) / (2 * curvature)
   let code = code + 1
 end
+unset appendwrite
 
 * Span and steps
 let steps = freqs[0,14] - freqs[1,15]
@@ -46,6 +55,13 @@ let bit1_ff = (c_code[2] - c_code[0]) * 1e15
 let bit2_ff = (c_code[4] - c_code[0]) * 1e15
 let bit3_ff = (c_code[8] - c_code[0]) * 1e15
 print bit0_ff bit1_ff bit2_ff bit3_ff
+
+* Tuning curve, with the code as its scale
+setplot new
+let code_index = vector(16)
+let tank_hz = freqs
+setscale code_index
+wrdata tune_freqs.txt tank_hz
 .endc
 
 .end

@@ -159,7 +159,7 @@ def measure_iip3(path, f1, f2, pin_dbm, start, stop):
 # Input match
 # ------------------------------------------------------------------------------
 
-def measure_s11(path, z0, mid_hz=MID_HZ):
+def measure_s11(path, z0, mid_hz=MID_HZ, prefix="s11"):
     table = load_table(path, ("frequency", "re_zin", "im_zin"))
     zin = table["re_zin"] + 1j * table["im_zin"]
     s11 = skrf.network.z2s(zin.reshape(-1, 1, 1), z0=z0)[:, 0, 0]
@@ -169,8 +169,8 @@ def measure_s11(path, z0, mid_hz=MID_HZ):
         s11_db = 20 * np.log10(np.abs(s11))
     middle = np.argmin(np.abs(table["frequency"] - mid_hz))
     return {
-        "s11_max_db": s11_db.max(),
-        "s11_mid_db": s11_db[middle],
+        f"{prefix}_max_db": s11_db.max(),
+        f"{prefix}_mid_db": s11_db[middle],
     }
 
 
@@ -191,6 +191,59 @@ def measure_nf(path, r_source, t0, at_hz, figure="nf_db"):
     power = np.interp(at_hz, frequency, density**2)
     source = 4 * scipy.constants.k * t0 * r_source
     return {figure: 10 * np.log10(power / source)}
+
+
+# ------------------------------------------------------------------------------
+# Settling after a mode change
+# ------------------------------------------------------------------------------
+
+def settling_time(time, signal, event, final_start, final_stop, tolerance):
+    """Time from event until signal stays within tolerance of its final value.
+
+    The final value is the mean of signal over [final_start, final_stop],
+    weighted by the time steps, and the tolerance is a fraction of it.
+    """
+    if not time[0] <= event < final_start < final_stop <= time[-1]:
+        raise PostError(f"event at {event:g} s and final window "
+                        f"[{final_start:g}, {final_stop:g}] s do not fit the record "
+                        f"[{time[0]:g}, {time[-1]:g}] s")
+    window = (time >= final_start) & (time <= final_stop)
+    if np.count_nonzero(window) < 2:
+        raise PostError(f"final window [{final_start:g}, {final_stop:g}] s holds "
+                        f"fewer than two points")
+    final = np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
+    if final == 0:
+        raise PostError("final value is zero, so a relative tolerance has no meaning")
+
+    after = (time >= event) & (time <= final_stop)
+    outside = np.abs(signal[after] - final) > tolerance * abs(final)
+    if not np.any(outside):
+        return 0.0
+    last = time[after][np.flatnonzero(outside)[-1]]
+    if last >= final_start:
+        raise PostError(f"signal leaves the {tolerance:g} band inside the final window")
+    return last - event
+
+
+def measure_settle(path, column, events, tolerance):
+    table = load_table(path, ("time", column), minimum_rows=3)
+    check_increasing(path, "time", table["time"])
+    figures = {}
+    for name, event, final_start, final_stop in events:
+        seconds = settling_time(table["time"], table[column], event,
+                                final_start, final_stop, tolerance)
+        figures[f"{name}_settle_ns"] = seconds * 1e9
+    return figures
+
+
+def parse_event(text):
+    fields = text.split(":")
+    if len(fields) != 4:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME:EVENT:START:STOP")
+    try:
+        return (fields[0],) + tuple(float(field) for field in fields[1:])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' holds a value that is not a number") from None
 
 
 # ------------------------------------------------------------------------------
@@ -272,6 +325,7 @@ def parse_arguments(argv):
     s11.add_argument("file")
     s11.add_argument("--z0", type=float, default=100.0)
     s11.add_argument("--mid", type=float, default=MID_HZ)
+    s11.add_argument("--prefix", default="s11")
 
     nf = kinds.add_parser("nf")
     nf.add_argument("file")
@@ -279,6 +333,13 @@ def parse_arguments(argv):
     nf.add_argument("--t0", type=float, default=290.0)
     nf.add_argument("--at", type=float, default=MID_HZ)
     nf.add_argument("--figure", default="nf_db")
+
+    settle = kinds.add_parser("settle")
+    settle.add_argument("file")
+    settle.add_argument("--column", required=True)
+    settle.add_argument("--event", type=parse_event, action="append", required=True,
+                        help="NAME:EVENT:START:STOP in seconds")
+    settle.add_argument("--tolerance", type=float, default=0.02)
 
     mu = kinds.add_parser("mu")
     mu.add_argument("file", nargs="+")
@@ -293,10 +354,13 @@ def run(arguments):
         return measure_iip3(arguments.file, arguments.f1, arguments.f2,
                             arguments.pin_dbm, arguments.start, arguments.stop)
     if arguments.kind == "s11":
-        return measure_s11(arguments.file, arguments.z0, arguments.mid)
+        return measure_s11(arguments.file, arguments.z0, arguments.mid, arguments.prefix)
     if arguments.kind == "nf":
         return measure_nf(arguments.file, arguments.r_source, arguments.t0, arguments.at,
                           arguments.figure)
+    if arguments.kind == "settle":
+        return measure_settle(arguments.file, arguments.column, arguments.event,
+                              arguments.tolerance)
     return measure_mu(arguments.file, arguments.z0, arguments.split)
 
 

@@ -209,6 +209,14 @@ def test_s11_reference_impedance(capsys):
     assert result["s11_max_db"] == pytest.approx(s11_db(100 - 100j, 50), abs=1e-3)
 
 
+def test_s11_prefix(capsys):
+    path = zin_file("s11_prefix.txt", (2.405e9, 2.44e9), (50, 100 + 100j))
+    result = figures(["s11", str(path), "--prefix", "s11_lg"], capsys)
+    assert set(result) == {"s11_lg_max_db", "s11_lg_mid_db"}
+    assert result["s11_lg_max_db"] == pytest.approx(-6.9897, abs=1e-3)
+    assert result["s11_lg_mid_db"] == pytest.approx(-6.9897, abs=1e-3)
+
+
 def test_s11_missing_column(capsys):
     path = write_table("s11_short.txt", ("frequency", "zin"), [(2.44e9, 100.0)])
     refused(["s11", str(path)], capsys, "missing column(s) im_zin")
@@ -410,7 +418,68 @@ COMMANDS = {
     "s11": lambda path: ["s11", str(path)],
     "nf": lambda path: ["nf", str(path)],
     "mu": lambda path: ["mu", str(path)],
+    "settle": lambda path: ["settle", str(path), "--column", "supply",
+                            "--event", "hg:1e9:2e9:3e9"],
 }
+
+
+# ------------------------------------------------------------------------------
+# Settling after a mode change
+# ------------------------------------------------------------------------------
+
+TAU = 40e-9
+EVENT = 0.5e-6
+STEP = 2e-9
+
+
+def settle_record(name, start, final, step=STEP, extra=None):
+    time = np.arange(0.0, 1.6e-6, step)
+    signal = np.where(time < EVENT, start,
+                      final + (start - final) * np.exp(-(time - EVENT) / TAU))
+    if extra is not None:
+        signal = signal + extra(time)
+    return write_table(name, ("time", "supply"), list(zip(time, signal)))
+
+
+def settle_arguments(path, tolerance="0.02", final="1.3e-6:1.5e-6"):
+    return ["settle", str(path), "--column", "supply", "--tolerance", tolerance,
+            "--event", f"mode:{EVENT}:{final}"]
+
+
+def test_settle_known_answer(capsys):
+    # 1 mA falling to 0.2 mA starts 4 times the final value away, the rise 0.8 times
+    for start, final, away in ((1e-3, 0.2e-3, 4.0), (0.2e-3, 1e-3, 0.8)):
+        expected = TAU * math.log(away / 0.02) * 1e9
+        path = settle_record("settle_exponential.txt", start, final)
+        result = figures(settle_arguments(path), capsys)
+        assert result["mode_settle_ns"] == pytest.approx(expected, abs=1.5 * STEP * 1e9)
+    path = settle_record("settle_exponential.txt", 1e-3, 0.2e-3)
+    expected = TAU * math.log(4.0 / 0.02) * 1e9
+
+    # a tolerance twice as wide settles one tau ln 2 sooner
+    result = figures(settle_arguments(path, tolerance="0.04"), capsys)
+    assert result["mode_settle_ns"] == pytest.approx(expected - TAU * math.log(2) * 1e9,
+                                                     abs=1.5 * STEP * 1e9)
+
+
+def test_settle_two_events(capsys):
+    path = settle_record("settle_exponential.txt", 1e-3, 0.2e-3)
+    arguments = settle_arguments(path) + ["--event", "late:0.7e-6:1.3e-6:1.5e-6"]
+    result = figures(arguments, capsys)
+    assert result["late_settle_ns"] == pytest.approx(result["mode_settle_ns"] - 200,
+                                                     abs=1.5 * STEP * 1e9)
+
+
+def test_settle_refusals(capsys):
+    never = settle_record("settle_never.txt", 1e-3, 0.2e-3,
+                          extra=lambda time: 0.1e-3 * (time > 1.4e-6))
+    refused(settle_arguments(never), capsys, "inside the final window")
+    path = settle_record("settle_exponential.txt", 1e-3, 0.2e-3)
+    refused(settle_arguments(path, final="1.3e-6:2.5e-6"), capsys, "do not fit the record")
+    refused(settle_arguments(path, final="1.3e-6:1.3005e-6"), capsys, "fewer than two points")
+    with pytest.raises(SystemExit):
+        post.main(["settle", str(path), "--column", "supply", "--event", "mode:1e-6:x:2e-6"])
+    assert "not a number" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("kind", sorted(COMMANDS))
