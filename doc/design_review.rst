@@ -5,7 +5,7 @@ ophrys-tank design review
 1 Findings
 ==========
 
-The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core). The rows R10 to R14 come from the review of the first cut.
+The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). The rows R10 to R14 come from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +39,8 @@ The plan of the macro was reviewed before design by reading it against the speci
    * - R5
      - A model built from a Gm measured under one load misses the transistors by 1.5 to 2 dB.
      - medium
-     - Not built yet. The model is to close the core's two-port Y-parameters with the coil, mixer and source.
-     - Listed in the pending list (model).
+     - The model closes the extracted core's differential two-port Y-parameters, taken at every code without a load, with the stated coil, the routing estimate, the mixer and the source: Av = -Y21 / (Y22 + YL).
+     - ``model`` bench at every corner in run C: 0.003 to 0.015 dB from the transistors, with the same trim code. The coil fault moves it by 33 to 34 dB.
    * - R6
      - .noise puts the source resistors at the circuit temperature, so the noise figure reads low when hot.
      - medium
@@ -50,7 +50,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - The low-gain pair compresses at the -20 dBm input of IEEE 802.15.4.
      - medium
      - None beyond the 45 uA low-gain current. The gain now rises, not falls, at -20 dBm (0.94 dB at tt). The 1 dB target is missed at ss_cold (1.35 dB) and is kept in the failures list. No locked row covers it.
-     - ``main`` prints ``lg_compression_db`` (the gain at -40 dBm less the gain at -20 dBm) at every corner.
+     - ``main`` prints ``lg_compression_db`` (the gain at -40 dBm less the gain at -20 dBm) at every corner, judged by the project's stretch row lg_compression. Run C: 1.46 dB of rise at ss_cold with the 60 uA current.
    * - R8
      - A hill-climbing trim stops on plateaus and hides bad readings.
      - medium
@@ -60,7 +60,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - A transient of 10 ps steps over 25 us would take about 40 minutes a corner.
      - medium
      - Tones gated into 60 ns windows, a 1 ns step limit between them, the trim searches in one ngspice session.
-     - ``doc/runtime.rst``: the ``main`` bench takes about 20 s a corner.
+     - ``doc/runtime.rst``: the ``main`` bench takes about 20 s a corner on the schematic and 113 s on the extracted core, the ``trim`` transient about 5 minutes.
    * - P1
      - Power-down could leave part of the bias running, and no row would notice, because only the restart gain was measured.
      - medium
@@ -89,5 +89,5 @@ The plan of the macro was reviewed before design by reading it against the speci
    * - R14
      - The trim bench picks from the same AC table as the exhaustive sweep, so it can hardly miss.
      - medium
-     - Not built yet. The procedure is to read the macro through its pins in one transient.
-     - Listed in the pending list (trim_time_domain).
+     - The ``trim`` bench reads the macro through its pins in one transient a corner: code pins stepped from 0 to 15, a wait of 300 ns after each change, three 8 ns bursts at -40 dBm, amplitudes fitted by the project's own code with seeded reading noise, against the exhaustive AC sweep in the same session. It prints the tester's time (5.18 us).
+     - ``trim`` at every corner in run C: code error 0, and the same bursts read at three times the wait agree within 0.051 dB (row trim_settle).

@@ -70,6 +70,15 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - The main bench read the high-gain gain 4 dB under the AC figure.
      - Gear integration with a 1 ns step limit damped the tank between steps.
      - Trapezoidal integration, as ngspice defaults, reads 0.6 dB under the AC gain.
+   * - The trim transient read the tone bursts up to 1.04 dB off the AC sweep at tt, with the tank about 70 MHz low.
+     - With the default truncation-error tolerance ngspice took about 11 time points a period inside the bursts.
+     - The trim deck sets trtol=0.05 (0.05 dB worst error at trtol 0.1, 0.02 dB at 0.03, 0.008 dB with a fixed 4 ps step, all at tt and code 1). The step limit of 1 ns between bursts is kept.
+   * - A settling wait of 200 ns after each code change left the tester's reading 0.14 dB away from the same burst read at three times the wait, at ss_hot.
+     - Bit 3 turns on at the change from code 7 to code 8, and its switch nodes discharge through 400 kOhm hold resistors.
+     - The wait is 300 ns, which gives 0.05 dB at ss_hot (0.08 dB at 250 ns).
+   * - The model bench's noise run stopped with "RHS invalid" while ngspice still exited with 0.
+     - ngspice refuses .noise under a save list and then reports a missing vector only as an error line.
+     - The deck deletes the save list before the noise run, and the bench fails on any error line in the log.
 
 3 Layout failures
 =================

@@ -18,11 +18,17 @@ stability  17.7 s    4 cases x 2 drives x 116 AC points
 trim       12.3 s    48 AC points in one ngspice session
 =========  ========  ==================================================
 
+The ``trim`` bench was later rebuilt to read the macro in the time domain, and the ``model`` bench was added. On commit 1017cca, run alone at one corner, ``trim`` takes about 5 minutes (104,000 to 124,000 time points over the four corners, the transient of 14.9 us with 1.5 us of bursts, plus 48 AC points), and ``model`` about 50 s (32 AC sweeps of 441 points of the core, the macro at every code and 16 noise runs).
+
 The extracted netlist holds about 1,400 elements against about 200 in the schematic, so the transient benches run five to six times longer than on the schematic (iip3 took 36.6 s and main 19.4 s there). The ``main`` transient holds its step under 1 ns between the gated tone windows and lets the truncation error set it inside them.
 
 2 Whole runs
 ============
 
 ``make signoff`` on commit 3252e8a ran both configurations in 5 min 14 s of wall time and 30.4 core-minutes: the drawn core alone (DRC, LVS, extraction, ``tune`` at four corners and the bank-unit fault) and the whole macro (every bench at four corners, 20 mismatch samples of ``tune``, 10 of ``trimmed`` and the Cc fault at four corners). ``make check`` adds the Python tests (about 10 s), the layout (about 5 s) and the set-up of the Python environment.
+
+``make check`` on commit 1017cca (run C) took 9 min 6 s of wall time and 55 core-minutes on 8 cores, with the Python tests (about 40 s, most of it the trim instrument's ngspice tests), the layout, both configurations, the ``trim`` transient and the ``model`` bench at four corners, and the coil fault at four corners. The ``trim`` transients at the four corners run side by side and set the wall time.
+
+The long records (``make records``) and the low-gain IIP3 (``make low-gain``) run outside CI. Their times are given in the datasheet, section 8.3.
 
 The crossings (``make crossings``, three corners, three benches) take about 7 minutes on one thread and are not part of CI.

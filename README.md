@@ -35,7 +35,7 @@ The macro has the pins below. Control pins are static CMOS levels at vdd.
 
 ## 2 Results at the typical corner
 
-The figures below come from the drawn and extracted core (capacitance only), from the run `make signoff` on commit 3252e8a, at tt (1.80 V, 27 C), with the trim code found by each bench. Worst figures over the four corners of that run are in `doc/results.rst`, and the crossings of process, supply, temperature and passives in `doc/crossings.rst`.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the typical curves, the tester's trim procedure and the model. The figures below come from the drawn and extracted core (capacitance only), from run C, `make check` on commit 1017cca, at tt (1.80 V, 27 C), with the trim code found by each bench.
 
 | Figure | Limit | tt | Unit | Bench |
 |---|---|---|---|---|
@@ -44,9 +44,10 @@ The figures below come from the drawn and extracted core (capacitance only), fro
 | Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch) | 4.23 | dB | trimmed |
 | Noise figure with the mixer model noiseless | | 4.10 | dB | trimmed |
 | Low-gain gain at 2.44 GHz | -4 to +2 | -0.32 | dB | trimmed |
-| Gate drive \|v(gp) - v(inp)\| / \|v(inp)\| at 2.44 GHz | design target >= 1.6 | 1.65 | | trimmed |
 | IIP3, tones at 2.440 and 2.445 GHz | >= -12 | 0.53 | dBm | iip3 |
-| Trim code against the exhaustive sweep | <= 1 | 0 | steps | trim |
+| Trim code of the tester's procedure in the time domain against the exhaustive sweep | <= 1 | 0 | steps | trim |
+| Tester's time for the trim | | 5.18 | us | trim |
+| Model's trimmed gain at 2.44 GHz against the transistors | <= 1 | 0.004 | dB | model |
 | Supply power, high gain | <= 10 | 4.73 | mW | main |
 | Transient gain after supply ramp | >= 14 | 19.39 | dB | main |
 | Transient gain after power-down and restart | >= 14 | 19.40 | dB | main |
@@ -56,10 +57,9 @@ The figures below come from the drawn and extracted core (capacitance only), fro
 | Tuning span | >= 8 | 8.43 | % | tune |
 | Least and greatest tank step | 18 to 36 | 20.15, 33.62 | MHz | tune |
 | Centre frequency at code 8 against 2.4425 GHz | <= 100 (stretch) | 170.7 | MHz | tune |
-| Extracted outn to gp coupling beside Cn | reported | 1.26 | fF | coupling |
 | Core area | reported | 34936 | um2 | layout |
 
-Every row of the specification is met on the extracted core at all four corners except the model row, which has no bench yet, and the low-gain row, which reads -4.33 dB at ss_cold and +2.04 dB at ff_cold after three recorded attempts. The open rows are listed in `signoff/pending`, which CI prints.
+Every row of the specification is met on the extracted core at all four corners except the low-gain row, which reads -4.33 dB at ss_cold and +2.04 dB at ff_cold after three recorded attempts and stands in `signoff/pending`, which CI prints. The two stretch rows are missed at tt and gate nothing.
 
 ## 3 Layout
 
@@ -69,9 +69,11 @@ The core is drawn by one Magic script, `layout/ophrys_core.tcl`, from the kit's 
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. In run B the first ended SIGNOFF PASS and the second SIGNOFF OPEN.
+The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. In run C the first ended SIGNOFF PASS and the second SIGNOFF OPEN. Three planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row) and the coil's loss resistor placed in parallel (the model row).
 
-The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and scikit-rf, and `signoff`.
+The release bars, `signoff run --release`, were run on commit @@RELEASE_COMMIT@@: `signoff/ophrys_core.toml` ended @@REL_CORE@@ and `signoff/ophrys_tank.toml` ended @@REL_TANK@@, because the low-gain row is still open.
+
+The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
 
 ## 5 Use
 
@@ -79,7 +81,7 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 
 `make check` runs the tests, draws the layout, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is the command that CI runs.
 
-`make layout` writes `build/layout/ophrys_core.gds`, and `make layout-png` draws `doc/layout.png` from it. `make crossings` runs the crossings, outside CI.
+`make layout` writes `build/layout/ophrys_core.gds`, and `make layout-png` draws `doc/layout.png` from it. Outside CI, `make crossings` runs the crossings, `make records` runs the model's long records over supply, temperature and bank mismatch and writes their tables into `doc/`, `make low-gain` runs IIP3 in low gain, and `make plots` draws the datasheet's curves from the data of the last `make check`.
 
 ## 6 Layout of the repository
 
@@ -89,7 +91,7 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 | layout | the Magic script of the core and the script that draws its picture |
 | crossings | the configuration of the crossings |
 | benches | the ngspice decks and their shared surroundings |
-| ophrys | measurements, the trim procedure and its ngspice instrument |
+| ophrys | measurements, the trim procedure and its ngspice instrument, the model and its bench, the long records and the datasheet plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the Python code, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
-| doc | results, design review, failures and run time |
+| doc | datasheet with its curves, results, design review, failures, crossings and run time |
