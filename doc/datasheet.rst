@@ -5,9 +5,9 @@ ophrys-tank datasheet
 1 Description
 =============
 
-ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for an IEEE 802.15.4 receiver. It takes the antenna signal through an off-chip balun, AC-coupled, and drives the passive quadrature mixer directly. The input stage is a capacitor cross-coupled common-gate pair: each input pin drives the source of its own nfet_01v8 and, through a MIM capacitor Cc, the gate of the opposite one, so the gate swings against the source and the input is matched with a small current. Cascoded NMOS current sinks take the place of source inductors. A differential LC tank of two lumped 4 nH coils, outside the drawn core, and a 4-bit binary MIM bank sets the band. The tank code is set once on the tester by the trim procedure of section 7, and the high-gain and low-gain modes keep the same code.
+ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for an IEEE 802.15.4 receiver. It takes the antenna signal through an off-chip balun, AC-coupled, and drives the passive quadrature mixer directly. The input stage is a capacitor cross-coupled common-gate pair: each input pin drives the source of its own nfet_01v8 and, through a MIM capacitor Cc, the gate of the opposite one, so the gate swings against the source and the input is matched with a small current. Cascoded NMOS current sinks take the place of source inductors. A differential LC tank of two lumped 4 nH coils, outside the drawn core, and a 4-bit binary MIM bank set the band. The tank code is set once on the tester by the trim procedure of section 7, and the high-gain and low-gain modes keep the same code.
 
-The block diagram below shows the signal path of one half and the shared bias.
+The block diagram below shows the two halves of the signal path and the shared bias.
 
 .. code-block:: text
 
@@ -354,14 +354,16 @@ The core is drawn by one Magic script, ``layout/ophrys_core.tcl``, from the kit'
 
 Run C is ``make check`` on commit 1017cca, which runs the Python tests, draws the layout and runs ``signoff run`` on both configurations, in 9 min 6 s of wall time on 8 cores. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF OPEN, because the low-gain row stands in the pending list. The three planted faults were caught: the bank unit left off its switch by LVS, Cc returned to its own source by the gain row (12.11 dB at ss_cold), and the coil loss placed in parallel by the model row.
 
-The release bars were run with ``signoff run --release`` on commit @@RELEASE_COMMIT@@. The table below gives the verdicts.
+The release bars were run with ``signoff run --release`` on commit 309d669. The table below gives the verdicts.
 
-=========================  ==================  ==================
+=========================  ==================  =====================
 Configuration              signoff run         signoff run --release
-=========================  ==================  ==================
-ophrys_core                SIGNOFF PASS        @@REL_CORE@@
-ophrys_tank                SIGNOFF OPEN        @@REL_TANK@@
-=========================  ==================  ==================
+=========================  ==================  =====================
+ophrys_core                SIGNOFF PASS        SIGNOFF PASS
+ophrys_tank                SIGNOFF OPEN        SIGNOFF FAIL
+=========================  ==================  =====================
+
+The release run of ophrys_tank fails on the low-gain row alone, because a release allows no open row and the row carries no record of out-of-reach attempts in the locked limits. Every other check of both runs passed, with the same figures as run C.
 
 The pending list holds two rows, each with its best figure:
 

@@ -71,7 +71,7 @@ The core is drawn by one Magic script, `layout/ophrys_core.tcl`, from the kit's 
 
 The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. In run C the first ended SIGNOFF PASS and the second SIGNOFF OPEN. Three planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row) and the coil's loss resistor placed in parallel (the model row).
 
-The release bars, `signoff run --release`, were run on commit @@RELEASE_COMMIT@@: `signoff/ophrys_core.toml` ended @@REL_CORE@@ and `signoff/ophrys_tank.toml` ended @@REL_TANK@@, because the low-gain row is still open.
+The release bars, `signoff run --release`, were run on commit 309d669: `signoff/ophrys_core.toml` ended SIGNOFF PASS and `signoff/ophrys_tank.toml` ended SIGNOFF FAIL, because the low-gain row is still open.
 
 The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
 
