@@ -277,6 +277,35 @@ def ngspice_errors(text):
             if re.search(r"\berror\b", line, re.IGNORECASE)]
 
 
+def run_ngspice(run_dir, deck_name, log_name, timeout):
+    """Run one deck in batch mode in run_dir and return its standard output.
+
+    The log is kept as log_name, and any error line fails the run, because
+    ngspice reports some failures only in the log and still exits with 0.
+    """
+    # The kit needs hsa mode, which only a .spiceinit can set before the
+    # deck is read, so the project one is placed when the folder lacks it.
+    spiceinit = Path(run_dir) / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text(SPICEINIT)
+
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise InstrumentError(f"ngspice timed out after {timeout:g} s") from None
+    except OSError as error:
+        raise InstrumentError(f"cannot run ngspice ({error})") from None
+
+    log = result.stdout + result.stderr
+    (Path(run_dir) / log_name).write_text(log)
+    errors = ngspice_errors(log)
+    if result.returncode != 0 or errors:
+        detail = "; ".join(errors[:3]) or f"exit code {result.returncode}"
+        raise InstrumentError(f"ngspice failed ({detail})")
+    return result.stdout
+
+
 def burst_levels(time, output, schedule, tone_dbm=TONE_DBM, check=False):
     """Noiseless readings (dB over the EMF), 16 x 3, of one pass of bursts."""
     reference = emf_peak(tone_dbm)
@@ -350,32 +379,12 @@ class SpiceInstrument:
         if not self.run_dir.is_dir():
             raise InstrumentError(f"{self.run_dir}: no such folder")
 
-        # The kit needs hsa mode, which only a .spiceinit can set before the
-        # deck is read, so the project one is placed when the folder lacks it.
-        spiceinit = self.run_dir / ".spiceinit"
-        if not spiceinit.exists():
-            spiceinit.write_text(SPICEINIT)
         record = self.run_dir / RECORD_NAME
         record.unlink(missing_ok=True)
         write_deck(self.run_dir / DECK_NAME, self.header, self.netlist, self.root,
                    self.schedule, self.tone_dbm)
-
-        try:
-            result = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=self.run_dir,
-                                    capture_output=True, text=True,
-                                    timeout=self.timeout)
-        except subprocess.TimeoutExpired:
-            raise InstrumentError(f"ngspice timed out after {self.timeout:g} s") from None
-        except OSError as error:
-            raise InstrumentError(f"cannot run ngspice ({error})") from None
-
-        log = result.stdout + result.stderr
-        (self.run_dir / LOG_NAME).write_text(log)
-        errors = ngspice_errors(log)
-        if result.returncode != 0 or errors:
-            detail = "; ".join(errors[:3]) or f"exit code {result.returncode}"
-            raise InstrumentError(f"ngspice failed ({detail})")
-        sweep = parse_sweep(result.stdout)
+        stdout = run_ngspice(self.run_dir, DECK_NAME, LOG_NAME, self.timeout)
+        sweep = parse_sweep(stdout)
 
         try:
             time, columns = read_record(record)

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from ophrys import model
 from ophrys.coupling import CouplingError, cell_body
-from ophrys.instrument import SPICEINIT, ngspice_errors
+from ophrys.instrument import InstrumentError, run_ngspice
 from ophrys.post import PostError, load_table
 from ophrys.trim import CODES, TONES_HZ, TrimError, pick
 
@@ -202,28 +201,6 @@ def write_deck(path, header, netlist, root, pair, sinks):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(run_dir, timeout=TIMEOUT_S):
-    # The kit needs hsa mode, which only a .spiceinit can set before the
-    # deck is read.
-    spiceinit = run_dir / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text(SPICEINIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=run_dir,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out after {timeout:g} s") from None
-    except OSError as error:
-        raise BenchError(f"cannot run ngspice ({error})") from None
-
-    log = result.stdout + result.stderr
-    (run_dir / LOG_NAME).write_text(log)
-    errors = ngspice_errors(log)
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:3]) or f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed ({detail})")
-
-
 # ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
@@ -313,7 +290,7 @@ def measure(run_dir, header, netlist, root):
 
     pair, sinks = noise_devices(netlist.read_text())
     write_deck(run_dir / DECK_NAME, header, netlist, root, pair, sinks)
-    run_ngspice(run_dir)
+    run_ngspice(run_dir, DECK_NAME, LOG_NAME, TIMEOUT_S)
 
     table = read_two_port(run_dir)
     model.write_table(run_dir / model.TABLE_NAME, table)
@@ -363,8 +340,8 @@ def main():
                           header=Path(environment("SIGNOFF_HEADER")),
                           netlist=Path(environment("SIGNOFF_NETLIST")),
                           root=Path.cwd())
-    except (BenchError, model.ModelError, PostError, CouplingError, TrimError,
-            OSError, UnicodeDecodeError) as error:
+    except (BenchError, InstrumentError, model.ModelError, PostError, CouplingError,
+            TrimError, OSError, UnicodeDecodeError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 
