@@ -76,6 +76,9 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - A settling wait of 200 ns after each code change left the tester's reading 0.14 dB away from the same burst read at three times the wait, at ss_hot.
      - Bit 3 turns on at the change from code 7 to code 8, and its switch nodes discharge through 400 kOhm hold resistors.
      - The wait is 300 ns, which gives 0.05 dB at ss_hot (0.08 dB at 250 ns).
+   * - The ``trimmed`` bench stopped with "vector input_cm_hg_v is not available" after the common-mode levels were added.
+     - The levels were defined in the plot of an ``op`` and printed after later analyses, which each start a new plot.
+     - Each mode's levels are printed right after its own ``op``.
    * - The model bench's noise run stopped with "RHS invalid" while ngspice still exited with 0.
      - ngspice refuses .noise under a save list and then reports a missing vector only as an error line.
      - The deck deletes the save list before the noise run, and the bench fails on any error line in the log.
