@@ -5,7 +5,7 @@
 from pathlib import Path
 
 # Sizes
-P = dict(side=3.4, sw_w=7.0, sw_nf=3, res_l=50, nfix=23, drv_n=1.0, drv_p=2.0)
+P = dict(side=3.4, sw_w=7.0, sw_nf=3, res_l=50, nfix=21, drv_n=1.0, drv_p=2.0)
 out = Path(__file__).parent
 
 RULE = '* ' + '=' * 78

@@ -2,7 +2,7 @@
 * bias.spice  Constant-gm bias, trim, cascode and VG replica
 * ==============================================================================
 
-.subckt bias vdd vss pd hg trim2 trim1 trim0 vg bn_hg bn_lg ncas
+.subckt bias vdd vss pd hg trim2 trim1 trim0 vg bn_hg bn_lg ncas lgon
 
 * ------------------------------------------------------------------------------
 * Mode decode
@@ -25,6 +25,16 @@ XNnand1 hgoff  hg     nand   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1
 +       ad=0.244  as=0.244  pd=2.26   ps=2.26
 XNnand2 nand   pdb    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1
 +       ad=0.244  as=0.244  pd=2.26   ps=2.26
+
+* lgon is high in low gain with pd released, and closes the tank shunt
+XPnor1  normid hg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1
++       ad=0.244  as=0.244  pd=2.26   ps=2.26
+XPnor2  lgon   pd     normid vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1
++       ad=0.244  as=0.244  pd=2.26   ps=2.26
+XNnor1  lgon   hg     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
++       ad=0.122  as=0.122  pd=1.42   ps=1.42
+XNnor2  lgon   pd     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
++       ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Constant-gm reference
@@ -55,8 +65,10 @@ XNstop1 vn     pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 XPpull  start  pdi    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=10    nf=1
 +       ad=0.122  as=0.122  pd=1.42   ps=1.42
 * Long L keeps the pull-up below 1 uA while the reference runs
-XNsense start  vn     vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=1     nf=1
-+       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XNsense start  vn     vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1
++       ad=1.16   as=1.16   pd=8.58   ps=8.58
+* Four times the pull-up's worst current at 1.98 V and -40 C, so the kick
+* stays off and adds nothing to the reference
 XNhold  start  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
 +       ad=0.122  as=0.122  pd=1.42   ps=1.42
 XNkick  vp     start  vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5   nf=1
@@ -102,17 +114,22 @@ XPstop2 vpt    pdb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * High-gain master
 * ------------------------------------------------------------------------------
-XPhg    hgsrc  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=64    l=0.5   nf=16
-+       ad=9.28   as=10.44  pd=68.64  ps=77.22
-* 16 fingers set the HG unit current (80 uA at tt), scale nf and w together
+XPhg    hgsrc  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.5   nf=8
++       ad=4.64   as=5.8    pd=34.32  ps=42.9
 XPhgsw  bn_hg  hgoff  hgsrc  vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XPbase  basesrc vpt   vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.5   nf=8
++       ad=4.64   as=5.8    pd=34.32  ps=42.9
+XPbasesw bn_hg pdi    basesrc vdd sky130_fd_pr__pfet_01v8  w=4     l=0.15  nf=1
++       ad=1.16   as=1.16   pd=8.58   ps=8.58
+* 16 fingers in all set the HG unit current (80 uA at tt). The base half
+* stays on in low gain, so the sinks keep half of the high-gain current.
 XNhgc   bn_hg  ncas   hgmid  vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=2
 +       ad=1.16   as=2.32   pd=8.58   ps=17.16
 * Twice the unit so that its density and Vgs match the sink cascode's
 XNhgb   hgmid  bn_hg  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
-XNhgoff bn_hg  hgoff  vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
+XNhgoff bn_hg  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------

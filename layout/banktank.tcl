@@ -11,7 +11,7 @@
 
 # Capacitor array
 set bt(unit_side)            3.40     ;# 3.30 to 3.62, keep side in cells/bank_gen.py equal to it
-set bt(fixed_units)          23       ;# 10 to 25, keep nfix in cells/bank_gen.py equal to it
+set bt(fixed_units)          21       ;# 10 to 25, keep nfix in cells/bank_gen.py equal to it
 set bt(pitch_x)              5.80
 set bt(pitch_y)              7.00
 set bt(inner_column_x)     -12.14     ;# column 6, beside the centre column
