@@ -20,6 +20,10 @@ variable devices {
     XPnand2   p     0.84   0.15   1   1      hgoff  pdb    vdd
     XNnand1   n     0.84   0.15   1   1      hgoff  hg     nand
     XNnand2   n     0.84   0.15   1   1      nand   pdb    vss
+    XPnor1    p     0.84   0.15   1   1      normid hg     vdd
+    XPnor2    p     0.84   0.15   1   1      lgon   pd     normid
+    XNnor1    n     0.42   0.15   1   1      lgon   hg     vss
+    XNnor2    n     0.42   0.15   1   1      lgon   pd     vss
     XPref1    p     8      0.5    2   2      vp     vp     vdd
     XPref2    p     8      0.5    2   2      vn     vp     vdd
     XNref1    n     4      1      1   1      vn     vn     vss
@@ -27,7 +31,7 @@ variable devices {
     XPstop1   p     1      0.15   1   1      vp     pdb    vdd
     XNstop1   n     1      0.15   1   1      vn     pdi    vss
     XPpull    p     0.42   10     1   1      start  pdi    vdd
-    XNsense   n     1      1      1   1      start  vn     vss
+    XNsense   n     4      1      1   1      start  vn     vss
     XNhold    n     0.42   0.15   1   1      start  pdi    vss
     XNkick    n     1      0.5    1   1      vp     start  vss
     XPcopy    p     8      0.5    2   2      vnt    vp     vdd
@@ -43,11 +47,13 @@ variable devices {
     XSbit2    n     1      0.15   1   1      vpt    trim2  dbit2
     XPdist    p     8      0.5    2   2      vpt    vpt    vdd
     XPstop2   p     1      0.15   1   1      vpt    pdb    vdd
-    XPhg      p     64     0.5    16  16     hgsrc  vpt    vdd
+    XPhg      p     32     0.5    8   8      hgsrc  vpt    vdd
     XPhgsw    p     4      0.15   1   1      bn_hg  hgoff  hgsrc
+    XPbase    p     32     0.5    8   8      basesrc vpt   vdd
+    XPbasesw  p     4      0.15   1   1      bn_hg  pdi    basesrc
     XNhgc     n     8      0.15   2   2      bn_hg  ncas   hgmid
     XNhgb     n     4      1      1   1      hgmid  bn_hg  vss
-    XNhgoff   n     1      0.15   1   1      bn_hg  hgoff  vss
+    XNhgoff   n     1      0.15   1   1      bn_hg  pdi    vss
     XPlg      p     48     0.5    12  12     bn_lg  vpt    vdd
     XNlgc     n     4      0.15   1   1      bn_lg  ncas   lgmid
     XNlgb     n     4      1      1   1      lgmid  bn_lg  vss
@@ -82,15 +88,15 @@ variable resistors {
 #   name    dir  rail  channel  units
 variable rows {
     pmos    -1   vdd   upper {
-        {XPinv1 1} {XPinv2 1} {XPnand1 1} {XPnand2 1} {XPstop1 1}
-        {XPstop2 1} {XPhgsw 1} {XPsrc 1} {XPpull 1}
+        {XPinv1 1} {XPinv2 1} {XPnand1 1} {XPnand2 1} {XPnor1 1} {XPnor2 1}
+        {XPstop1 1} {XPstop2 1} {XPhgsw 1} {XPbasesw 1} {XPsrc 1} {XPpull 1}
         {~XPref1 1} {XPref1 1} {XPref2 1} {XPcopy 1}
         {XPcopy 1} {XPref2 1} {XPref1 1} {~XPref1 1}
-        {gap 11.2 top}
-        {~XPhg 1} {XPhg 2} {XPrep 2} {XPlg 2} {XPhg 2} {XPhg 2} {XPrep 2}
-        {XPlg 2} {XPhg 2} {XPlg 1} {XPdist 2} {XPlg 2} {XPcas 2} {XPlg 1}
-        {XPhg 2} {XPlg 2}
-        {XPrep 2} {XPhg 2} {XPhg 2} {XPlg 2} {XPrep 2} {XPhg 2} {~XPhg 1}
+        {gap 13.8 top}
+        {~XPhg 1} {XPhg 2} {XPrep 2} {XPlg 2} {XPbase 2} {XPhg 2} {XPrep 2}
+        {XPlg 2} {XPbase 2} {XPlg 1} {XPdist 2} {XPlg 2} {XPcas 2} {XPlg 1}
+        {XPbase 2} {XPlg 2}
+        {XPrep 2} {XPhg 2} {XPbase 2} {XPlg 2} {XPrep 2} {XPhg 2} {~XPhg 1}
     }
     nmos    1    vss   lower {
         {XNinv1 1} {XNinv2 1} {XNnand1 1} {XNnand2 1} {XNstop1 1}
@@ -100,6 +106,7 @@ variable rows {
         {XNcasoff 1} {XNcas 1} {res XRcas}
         {XNvgoff 1} {XNrep 1} {res XRrep}
         {XNsrc 1} {XNsrc 1} {XNsrc 1} {XNsrc 1} {XNsrc 1} {XNclamp 1} {XNvxoff 1}
+        {XNnor1 1} {XNnor2 1}
     }
     dacup   -1   vss   dacup {
         {~XNtrim 1} {XNtrim 2} {XNfix 2} {XNtrim 2} {XNfix 2} {XNtrim 2}
@@ -119,7 +126,7 @@ variable rows {
 variable channels {upper lower dacup daclow}
 
 # Ports on the top and bottom edges, placed in the gaps of the same tag
-variable top_ports    {vg bn_hg bn_lg ncas}
+variable top_ports    {vg bn_hg bn_lg ncas lgon}
 variable bottom_ports {pd hg trim2 trim1 trim0}
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@
 # Each block file beside this one defines draw_<block>, which draws the
 # block's own cell and returns its width and height first.
 namespace eval core {
-    variable blocks {bias pairsinks banktank}
+    variable blocks {bias pairsinks shunt banktank}
 }
 
 set layout_dir [file dirname [info script]]
@@ -29,30 +29,38 @@ namespace eval core {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Ports and centre lines, in um from each block's lower-left corner. The
-# block sizes come from their draw procedures.
-variable bias_centre      65.655
+# Ports and centre lines, in um from each block's origin. The block sizes
+# come from their draw procedures.
+variable bias_centre      70.445
 variable pairsinks_centre 29.9
+variable shunt_centre     22.5
 variable banktank_centre  49.68
 
-variable bias_top         {vg {61.41 63.41} bn_hg {64.01 66.01} bn_lg {66.61 68.61} ncas {69.21 71.21}}
-variable bias_bottom      {pd {99.33 101.33} hg {101.93 103.93} trim2 {104.53 106.53} trim1 {107.13 109.13} trim0 {109.73 111.73}}
+variable bias_top         {vg {66.2 68.2} bn_hg {68.8 70.8} bn_lg {71.4 73.4} ncas {74.0 76.0} lgon {76.6 78.6}}
+variable bias_bottom      {pd {100.13 102.13} hg {102.73 104.73} trim2 {105.33 107.33} trim1 {107.93 109.93} trim0 {110.53 112.53}}
 variable bias_vss         {0 4}
 variable bias_vdd         {4.6 8.6}
 variable pairsinks_bottom {ncas {19.4 21.4} bn_hg {21.9 23.9} vss {24.4 28.4} vg {28.9 30.9} bn_lg {31.4 33.4}}
 variable pairsinks_out    {outp {10.95 19.99} outn {39.81 48.85}}
 variable pairsinks_in     {inp {0 32.7 4 36.7} inn {55.8 27.2 59.8 31.2}}
+variable shunt_top        {vdd {19.6 20.8} lgon {21.9 23.1} vss {24.2 25.4}}
 variable banktank_bottom  {vdd {38.68 40.68} code0 {41.18 43.18} code1 {43.68 45.68} vss {47.68 51.68} code2 {53.68 55.68} code3 {56.18 58.18}}
 variable banktank_out     {outp {0.28 37.68} outn {61.68 99.08}}
 
 # Channels between blocks, tracks bottom up. A track order keeps every met2
 # drop clear of the drops of other nets above and below it.
-variable lower_tracks {ncas bn_hg bn_lg vg vss}
-variable upper_tracks {code3 code2 code1 code0 vdd vss}
+variable lower_tracks {ncas bn_hg bn_lg vg vss lgon}
+variable upper_tracks {lgon code3 code2 code1 code0 vdd vss}
 variable track_pitch 1.3
 variable track_width 0.6
-variable lower_channel 7.0
-variable upper_channel 9.5
+variable lower_channel 8.3
+variable upper_channel 10.8
+
+# The shunt sits on the pair, under the upper channel. lgon rises from the
+# lower channel to the upper one on a strap beside the pair.
+variable shunt_gap   1.0
+variable strap_gap   1.5
+variable strap_width 1.0
 
 # Substrate ring, its clearance to the blocks, and the pins beyond it
 variable ring_width 1.0
@@ -71,17 +79,18 @@ proc stack {x1 y1 x2 y2 from to} {
     }
 }
 
+# Block cell with its origin at x y. The shunt is placed by its origin
+# because its drawing starts 0.45 um inside it.
 proc instance {cell name x y} {
-    box 0 0 0 0
-    getcell $cell
+    helpers::set_box $x $y $x $y
+    getcell $cell child 0 0
     identify $name
-    select cell $name
-    helpers::move_to $x $y
     select clear
 }
 
-# A channel: each net drops on met2 from its lower port to its met3 track and
-# rises on met2 from the track to its upper port
+# A channel: each net drops on met2 from its lower ports to its met3 track and
+# rises on met2 from the track to its upper ports. A net's ports are one or
+# more spans x1 x2.
 proc channel {tracks bottom top lower upper} {
     variable track_pitch
     variable track_width
@@ -91,16 +100,18 @@ proc channel {tracks bottom top lower upper} {
         set y2 [expr {$y + $track_width / 2.0}]
         set xs {}
         if {[dict exists $lower $net]} {
-            lassign [dict get $lower $net] x1 x2
-            rect m2 $x1 $bottom $x2 $y2
-            stack $x1 $y1 $x2 $y2 m2 m3
-            lappend xs $x1 $x2
+            foreach {x1 x2} [dict get $lower $net] {
+                rect m2 $x1 $bottom $x2 $y2
+                stack $x1 $y1 $x2 $y2 m2 m3
+                lappend xs $x1 $x2
+            }
         }
         if {[dict exists $upper $net]} {
-            lassign [dict get $upper $net] x1 x2
-            rect m2 $x1 $y1 $x2 $top
-            stack $x1 $y1 $x2 $y2 m2 m3
-            lappend xs $x1 $x2
+            foreach {x1 x2} [dict get $upper $net] {
+                rect m2 $x1 $y1 $x2 $top
+                stack $x1 $y1 $x2 $y2 m2 m3
+                lappend xs $x1 $x2
+            }
         }
         rect m3 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y2
     }
@@ -113,9 +124,12 @@ proc track_y {tracks net bottom} {
 
 proc shifted {ports dx} {
     set moved {}
-    dict for {net span} $ports {
-        lassign $span x1 x2
-        dict set moved $net [list [expr {$x1 + $dx}] [expr {$x2 + $dx}]]
+    dict for {net spans} $ports {
+        set xs {}
+        foreach x $spans {
+            lappend xs [expr {$x + $dx}]
+        }
+        dict set moved $net $xs
     }
     return $moved
 }
@@ -140,12 +154,14 @@ proc ring {x1 y1 x2 y2 width} {
 
 proc draw {} {
     variable blocks
-    variable bias_centre; variable pairsinks_centre; variable banktank_centre
+    variable bias_centre; variable pairsinks_centre; variable shunt_centre
+    variable banktank_centre
     variable bias_top; variable bias_bottom; variable bias_vss; variable bias_vdd
     variable pairsinks_bottom; variable pairsinks_out; variable pairsinks_in
-    variable banktank_bottom; variable banktank_out
+    variable shunt_top; variable banktank_bottom; variable banktank_out
     variable lower_tracks; variable upper_tracks
     variable lower_channel; variable upper_channel
+    variable shunt_gap; variable strap_gap; variable strap_width
     variable ring_width; variable ring_clear
 
     # Block cells
@@ -157,10 +173,15 @@ proc draw {} {
     # Blocks on one centre line, bias at the origin
     set px [expr {$bias_centre - $pairsinks_centre}]
     set py [expr {$height(bias) + $lower_channel}]
+    set pair_top [expr {$py + $height(pairsinks)}]
+    set sx [expr {$bias_centre - $shunt_centre}]
+    set sy [expr {$pair_top + $shunt_gap}]
+    set upper_bottom [expr {$sy + $height(shunt)}]
     set bx [expr {$bias_centre - $banktank_centre}]
-    set by [expr {$py + $height(pairsinks) + $upper_channel}]
+    set by [expr {$upper_bottom + $upper_channel}]
     instance bias xbias 0 0
     instance pairsinks xpairsinks $px $py
+    instance shunt xshunt $sx $sy
     instance banktank xbanktank $bx $by
 
     # Ring and core edge
@@ -177,15 +198,21 @@ proc draw {} {
     rect m2 $vss1 $height(bias) $vss2 $strap_top
     rect m2 $vdd1 $height(bias) $vdd2 $strap_top
 
-    # Bias to sinks and pair
-    set pair_ports [shifted $pairsinks_bottom $px]
+    # Bias to sinks and pair, and lgon up beside the pair
+    set strap [list [expr {$px + $width(pairsinks) + $strap_gap}] \
+                   [expr {$px + $width(pairsinks) + $strap_gap + $strap_width}]]
+    set pair_ports [dict merge [shifted $pairsinks_bottom $px] [list lgon $strap]]
     set lower [dict merge $bias_top [list vss $bias_vss]]
     channel $lower_tracks $height(bias) $py $lower $pair_ports
+    rect m2 [lindex $strap 0] $py [lindex $strap 1] $upper_bottom
 
-    # Supplies and control lines to the bank, control lines on to the left edge
+    # Supplies and control lines to the bank and the shunt, control lines on
+    # to the left edge
     set bank_ports [shifted $banktank_bottom $bx]
-    set lower [list vss $bias_vss vdd $bias_vdd]
-    set upper_bottom [expr {$py + $height(pairsinks)}]
+    set shunt_ports [shifted $shunt_top $sx]
+    set lower [list vss [concat $bias_vss [dict get $shunt_ports vss]] \
+                    vdd [concat $bias_vdd [dict get $shunt_ports vdd]] \
+                    lgon [concat $strap [dict get $shunt_ports lgon]]]
     channel $upper_tracks $upper_bottom $by $lower $bank_ports
     foreach net {code3 code2 code1 code0} {
         set y [track_y $upper_tracks $net $upper_bottom]
@@ -194,13 +221,14 @@ proc draw {} {
         pin $net m3 $left [expr {$y - 0.3}] [expr {$left + 1.0}] [expr {$y + 0.3}]
     }
 
-    # Outputs from the pair's drains up to the bank, met5 pads over the joins
+    # Outputs from the pair's drains over the shunt to the bank, met5 pads
+    # over the joins
     foreach net {outp outn} {
         lassign [dict get $pairsinks_out $net] a1 a2
         lassign [dict get $banktank_out $net] b1 b2
         set x1 [expr {max($a1 + $px, $b1 + $bx)}]
         set x2 [expr {min($a2 + $px, $b2 + $bx)}]
-        rect m4 $x1 [expr {$upper_bottom - 1.0}] $x2 [expr {$by + 1.0}]
+        rect m4 $x1 [expr {$pair_top - 1.0}] $x2 [expr {$by + 1.0}]
     }
 
     # Substrate ring to vss at the bottom
