@@ -18,11 +18,11 @@ variable devices {
 
 # res_high_po units of each half, drawn as two rows
 variable unit_w     1.41
-variable unit_l     0.5
+variable unit_l     0.70
 variable units      14
 variable unit_pitch 1.89
-variable unit_cell  4.66                 ;# head end to head end
-variable unit_pad   {0.195 2.30 0.655}   ;# head pad from the unit centre: y1 y2 half width
+variable unit_cell  [expr {$unit_l + 4.15}]                          ;# head end to head end
+variable unit_pad   [list [expr {$unit_l / 2 - 0.06}] [expr {$unit_l / 2 + 2.045}] 0.655]   ;# head pad from the unit centre: y1 y2 half width
 
 # ------------------------------------------------------------------------------
 # Floorplan constants
