@@ -68,15 +68,13 @@ tune-crossings: deps
 	  signoff sim signoff/ophrys_tank.toml tune --corner $$corner --samples 0; \
 	done
 
-CROSSINGS := ff_hot_low ss_cold_passives_low ff_cold_passives_high
+CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_cold_passives_high,ss_cold_res_low_cap_high,ss_cold_res_high_cap_low,ff_cold_res_low_cap_high,ff_cold_res_high_cap_low
 
-crossings: deps
+crossings: deps layout
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  for bench in tune trimmed main; do \
-	    signoff sim crossings/ophrys_tank_crossings.toml $$bench --corner $$corner --samples 0 \
-	      --out build/crossings/$$bench.$$corner | tee build/crossings/$$bench.$$corner.txt; \
-	  done; \
+	for bench in tune trimmed main; do \
+	  signoff sim crossings/ophrys_tank_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 7 \
+	    --out build/crossings/$$bench | tee build/crossings/$$bench.txt; \
 	done
 
 # ------------------------------------------------------------------------------

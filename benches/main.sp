@@ -7,6 +7,11 @@
 .include settings.spice
 .include trim_sweep.spice
 
+* The default truncation tolerance reads the -40 dBm window up to 0.65 dB
+* under the AC gain, and the -20 dBm window less so, which shows as a false
+* expansion of 1.1 dB in low gain at ss_hot.
+.options trtol=0.05
+
 * ------------------------------------------------------------------------------
 * Supply and modes
 * ------------------------------------------------------------------------------
@@ -23,11 +28,13 @@ Bpd     d_pd     0  v = v(vdd) * v(pd_wave)
 * Gated tone
 * ------------------------------------------------------------------------------
 * 8.94 mV of EMF is -40 dBm available, 89.4 mV is -20 dBm. Edges of 2 ns keep
-* the step bounded outside the windows.
+* the step bounded outside the windows. The -20 dBm window is read 130 ns
+* after its start, because the pair's DC levels shift with the large swing
+* and take about 100 ns to settle.
 .param small=8.94m large=89.4m
 Vamp    tone_amp  0  pwl(0 0  21.000u 0  21.002u {small}  21.060u {small}  21.062u 0
-+                           22.100u 0  22.102u {small}  22.160u {small}  22.162u 0
-+                           22.200u 0  22.202u {large}  22.260u {large}  22.262u 0
++                           21.800u 0  21.802u {small}  21.860u {small}  21.862u 0
++                           21.900u 0  21.902u {large}  22.060u {large}  22.062u 0
 +                           25.800u 0  25.802u {small}  25.860u {small}  25.862u 0)
 Vsig    s       s_tone  dc 0  ac 1
 Bsig    s_tone  0       v = v(tone_amp) * sin(2 * pi * 2.44e9 * time)
@@ -45,10 +52,10 @@ let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 meas tran out_hg    pp vout from=21.030u to=21.060u
 meas tran in_hg     pp vin   from=21.030u to=21.060u
-meas tran out_lg    pp vout from=22.130u to=22.160u
-meas tran in_lg     pp vin   from=22.130u to=22.160u
-meas tran out_big   pp vout from=22.230u to=22.260u
-meas tran in_big    pp vin   from=22.230u to=22.260u
+meas tran out_lg    pp vout from=21.830u to=21.860u
+meas tran in_lg     pp vin   from=21.830u to=21.860u
+meas tran out_big   pp vout from=22.030u to=22.060u
+meas tran in_big    pp vin   from=22.030u to=22.060u
 meas tran out_again pp vout from=25.830u to=25.860u
 meas tran in_again  pp vin   from=25.830u to=25.860u
 let gain_hg_db = db(out_hg / in_hg)
