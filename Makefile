@@ -107,8 +107,8 @@ records: deps
 # IIP3 in low gain, for the datasheet. The bench trims in the mode it runs in,
 # so the code is the low-gain pick, which the datasheet compares with the high-gain one.
 low-gain: deps
-	-signoff sim signoff/ophrys_tank.toml iip3 --corner tt,ss_cold,ff_cold --at hg=0 \
-	  --samples 0 -j 3 --out build/low-gain > build/low-gain.log 2>&1
+	-signoff sim signoff/ophrys_tank.toml iip3 --corner tt,ss_hot,ss_cold,ff_cold --at hg=0 \
+	  --samples 0 -j 4 --out build/low-gain > build/low-gain.log 2>&1
 	cat build/low-gain.log
 
 plots: deps

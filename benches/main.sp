@@ -65,10 +65,13 @@ let restart_gain_db = db(out_again / in_again)
 * Low-gain compression at -20 dBm against -40 dBm, from the source EMF
 let lg_compression_db = db(out_lg / 8.94m) - db(out_big / 89.4m)
 
-* Supply in high gain, before the first tone, and settled in power-down
+* Supply in high gain before the first tone, in low gain after its settling
+* and before its tone, and settled in power-down
 meas tran supply_hg avg i(vdd) from=20.9u to=21.0u
+meas tran supply_lg avg i(vdd) from=21.70u to=21.80u
 meas tran supply_pd avg i(vdd) from=24.0u to=24.3u
 let power_hg_mw = -supply_hg * v(vdd)[length(time) - 1] * 1e3
+let power_lg_mw = -supply_lg * v(vdd)[length(time) - 1] * 1e3
 let pd_current_ua = -supply_pd * 1e6
 
 * Supply current for the settling after hg falls and after pd is released
@@ -76,7 +79,7 @@ let supply = -i(vdd)
 wrdata main_supply.txt supply
 
 let tran_points = length(time)
-print gain_hg_db gain_lg_db lg_compression_db restart_gain_db power_hg_mw pd_current_ua tran_points
+print gain_hg_db gain_lg_db lg_compression_db restart_gain_db power_hg_mw power_lg_mw pd_current_ua tran_points
 .endc
 
 .end
