@@ -137,9 +137,9 @@ XNhgoff bn_hg  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 * ------------------------------------------------------------------------------
 XPlg    bn_lg  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=48    l=0.5   nf=12
 +       ad=6.96   as=8.12   pd=51.48  ps=60.06
-* 12 fingers set the LG unit current (60 uA at tt). The extracted low-gain
-* figure spreads 6.4 dB over the corners against a 6 dB window, so it is
-* centred and misses narrowly at both cold corners.
+* 12 fingers set the LG unit current (60 uA a side at tt). It runs in both
+* modes; in low gain it adds to the base half of the HG master, so the pair
+* keeps about 660 uA a side, half of high gain, and stays in moderate inversion.
 XNlgc   bn_lg  ncas   lgmid  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
 XNlgb   lgmid  bn_lg  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1

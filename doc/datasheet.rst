@@ -5,7 +5,7 @@ ophrys-tank datasheet
 1 Description
 =============
 
-ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for an IEEE 802.15.4 receiver. It takes the antenna signal through an off-chip balun, AC-coupled, and drives the passive quadrature mixer directly. The input stage is a capacitor cross-coupled common-gate pair: each input pin drives the source of its own nfet_01v8 and, through a MIM capacitor Cc, the gate of the opposite one, so the gate swings against the source and the input is matched with a small current. Cascoded NMOS current sinks take the place of source inductors. A differential LC tank of two lumped 4 nH coils, outside the drawn core, and a 4-bit binary MIM bank set the band. The tank code is set once on the tester by the trim procedure of section 7, and the high-gain and low-gain modes keep the same code.
+ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for an IEEE 802.15.4 receiver. It takes the antenna signal through an off-chip balun, AC-coupled, and drives the passive quadrature mixer directly. The input stage is a capacitor cross-coupled common-gate pair: each input pin drives the source of its own nfet_01v8 and, through a MIM capacitor Cc, the gate of the opposite one, so the gate swings against the source and the input is matched with a small current. Cascoded NMOS current sinks take the place of source inductors. A differential LC tank of two lumped 4 nH coils, outside the drawn core, and a 4-bit binary MIM bank set the band. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the low gain is set by the ratio of the shunt to the bias reference's resistor rather than by a current. The tank code is set once on the tester by the trim procedure of section 7, and the high-gain and low-gain modes keep the same code.
 
 The block diagram below shows the two halves of the signal path and the shared bias.
 
@@ -17,29 +17,33 @@ The block diagram below shows the two halves of the signal path and the shared b
                      |                   |
       outp ----------+--- bank, tank ----+---------- outn   MIM bank, switches at the virtual ground
                      |                   |
+                     +--- R/2 --sw-- R/2 +                   shunt, res_high_po halves, pfet switch on in low gain
+                     |                   |
                     M1p                 M1n              common-gate pair, nfet_01v8, 80 um
                      |  gp         gn    |               gp: Cc from inn, Cn from outn
       inp -----------+                   +---------- inn   gn: Cc from inp, Cn from outp
                      |                   |
-                  sink p              sink n             cascoded nfet_01v8, high- or low-gain branch
+                  sink p              sink n             cascoded nfet_01v8, half the current in low gain
                      |                   |
                     vss                 vss
       bias: constant-gm reference with start-up, 3-bit trim, vg replica, cascode bias, pd and hg decode
 
 The macro has no clocked logic. The pd and hg decode and the code drivers are static gates in the bias and bank blocks, so there is no logic bench or flow.
 
-The table below gives the main figures at the typical corner (tt, 1.80 V, 27 C) on the extracted core, from run C (section 10).
+The table below gives the main figures at the typical corner (tt, 1.80 V, 27 C) on the extracted core, from run D (section 10).
 
 ==========================================  ========  =====
 Figure                                      tt        Unit
 ==========================================  ========  =====
-High-gain gain, least in band, after trim   19.24     dB
+High-gain gain, least in band, after trim   19.28     dB
 Noise figure at 2.44 GHz                    4.23      dB
-S11, greatest in band                       -13.56    dB
-IIP3                                        +0.53     dBm
-Low-gain gain at 2.44 GHz                   -0.32     dB
-Supply power, high gain                     4.73      mW
-Drawn core area                             34936     um2
+S11, greatest in band                       -13.22    dB
+IIP3                                        +0.61     dBm
+Low-gain gain at 2.44 GHz                   -1.24     dB
+Low-gain S11, greatest in band              -14.44    dB
+Supply power, high gain                     4.77      mW
+Supply power, low gain                      2.63      mW
+Drawn core area                             39372     um2
 ==========================================  ========  =====
 
 2 Pins
@@ -85,15 +89,15 @@ The modes are set by hg and pd as below.
 ====  ====  ================================================================
 hg    pd    Mode
 ====  ====  ================================================================
-1     0     high gain, about 1.3 mA a side
-0     0     low gain, 60 uA a side, same tank code
-x     1     power-down, reference stopped, sink and pair gates at vss
+1     0     high gain, about 1.26 mA a side, tank shunt open
+0     0     low gain, about 660 uA a side, tank shunt closed, same tank code
+x     1     power-down, reference stopped, sink and pair gates at vss, shunt open
 ====  ====  ================================================================
 
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from the drawn core ``ophrys_core``, extracted by Magic with capacitance only, inside the macro with its two lumped coils, in run C (section 10), unless another run is named. The specification allows the low-gain gain, IIP3, trim and power rows to be judged on the schematic. They were judged on the extracted core like every other row. The corners are the four locked ones below.
+Every figure in this section comes from the drawn core ``ophrys_core``, extracted by Magic with capacitance only, inside the macro with its two lumped coils, in run D (section 10), unless another run is named. The specification allows the low-gain gain, IIP3, trim and power rows to be judged on the schematic. They were judged on the extracted core like every other row. The corners are the four locked ones below.
 
 =========  =======  ======  ======  ==============
 Corner     Process  Supply  Temp    Passives
@@ -112,31 +116,47 @@ The table below gives every row of the specification with its limit and its wors
 =============================================  ============  ========  ============  ======
 Row                                            Limit         Worst     Where         Unit
 =============================================  ============  ========  ============  ======
-High-gain gain in band after trim (gain)       >= 14         16.97     ss_cold       dB
-S11 in band, high gain (s11)                   <= -9         -11.87    ff_cold       dB
+High-gain gain in band after trim (gain)       >= 14         16.86     ss_cold       dB
+S11 in band, high gain (s11)                   <= -9         -12.17    ff_cold       dB
 Noise figure at 2.44 GHz, high gain (nf)       <= 5.5        5.11      ss_hot        dB
-Low-gain gain at 2.44 GHz (gain_low)           -4 to +2      -4.33     ss_cold       dB
-                                                             +2.04     ff_cold       dB
-IIP3, tones at 2.440 and 2.445 GHz (iip3)      >= -12        -4.10     ss_cold       dBm
+Low-gain gain at 2.44 GHz (gain_low)           -4 to +2      -2.35     ss_cold       dB
+                                                             +0.22     ff_cold       dB
+IIP3, tones at 2.440 and 2.445 GHz (iip3)      >= -12        -3.85     ss_cold       dBm
 Trim code against exhaustive sweep (trim)      <= 1          0         every corner  steps
-Supply power, high gain (power)                <= 10         4.73      tt            mW
-Tuning span (span)                             >= 8          8.19      ff_cold       %
-Least tank step (step_min)                     >= 18         19.51     ss_hot        MHz
-Greatest tank step (step_max)                  <= 36         34.67     ff_cold       MHz
-Least step, 20 mismatch samples                >= 18         20.04     tt            MHz
-Greatest step, 20 mismatch samples             <= 36         33.69     tt            MHz
-Gain in band, 10 mismatch samples              >= 14         18.60     tt            dB
+Supply power, high gain (power)                <= 10         4.77      tt            mW
+Tuning span (span)                             >= 8          8.08      ff_cold       %
+Least tank step (step_min)                     >= 18         19.37     ss_hot        MHz
+Greatest tank step (step_max)                  <= 36         33.86     ff_cold       MHz
+Least step, 20 mismatch samples                >= 18         19.81     tt            MHz
+Greatest step, 20 mismatch samples             <= 36         33.15     tt            MHz
+Gain in band, 10 mismatch samples              >= 14         18.61     tt            dB
 Model against transistors (model)              <= 1          0.015     ff_cold       dB
-Transient gain, typical (main_typical)         >= 14         19.39     tt            dB
-Transient gain after supply ramp (main)        >= 14         16.43     ss_cold       dB
-Transient gain after power-down (startup)      >= 14         16.44     ss_cold       dB
-Least mu, 0.1 to 10 GHz (stability)            >= 1          1.0064    ss_cold       
+Transient gain, typical (main_typical)         >= 14         19.48     tt            dB
+Transient gain after supply ramp (main)        >= 14         17.46     ss_cold       dB
+Transient gain after power-down (startup)      >= 14         17.46     ss_cold       dB
+Least mu, 0.1 to 10 GHz (stability)            >= 1          1.0104    ss_cold
 Noise figure, stretch (nf_stretch)             <= 4          4.23      tt            dB
-Code 8 against 2.4425 GHz, stretch (centre)    <= 100        170.7     tt            MHz
-Drawn core area (area)                         reported      34936                   um2
+Code 8 against 2.4425 GHz, stretch (centre)    <= 100        181.2     tt            MHz
+Drawn core area (area)                         reported      39372                   um2
 =============================================  ============  ========  ============  ======
 
-Every binding row is met at every corner except the low-gain row, which is missed at ss_cold and ff_cold and stands in the pending list after three recorded attempts (section 10). The two stretch rows are missed at tt.
+Every binding row is met at every corner. The two stretch rows of the specification are missed at tt and stand in the pending list.
+
+The project adds the rows below, judged the same way at every corner. The first four gate CI; the last three are stretch rows, printed met or missed.
+
+=============================================  ============  ========  ============  ======
+Project row                                    Limit         Worst     Where         Unit
+=============================================  ============  ========  ============  ======
+Least mu, 10 to 20 GHz (stability_wide)        >= 1          1.0051    ss_cold
+Supply current with pd asserted (pd_current)   <= 1          0.0060    ss_hot        uA
+Trim reading at 3 x wait (trim_settle)         <= 0.1        0.049     ss_hot        dB
+Coupling outn to gp, outp to gn                reported      1.26                    fF
+Low-gain gain, centred (gain_low_centred)      -3 to +1      -2.35     ss_cold       dB
+                                                             +0.22     ff_cold       dB
+Low-gain S11 in band (s11_low)                 <= -8         -11.26    ss_cold       dB
+Low-gain gain change, -40 to -20 dBm           within 1      +0.54     ss_cold       dB
+(lg_compression)
+=============================================  ============  ========  ============  ======
 
 4.2 Figures at every corner
 ---------------------------
@@ -146,58 +166,55 @@ The table below gives the main figures at each corner, with the figures that a r
 =============================================  ======  ======  =======  =======  =====
 Figure                                         tt      ss_hot  ss_cold  ff_cold  Unit
 =============================================  ======  ======  =======  =======  =====
-Trimmed code                                   1       0       0        6
-High-gain gain in band, least                  19.24   17.68   16.97    21.29    dB
-High-gain gain at 2.44 GHz                     19.52   18.32   17.60    21.47    dB
-S11 in band, high gain                         -13.56  -12.26  -13.61   -11.87   dB
-Noise figure, rows (mixer model noisy)         4.23    5.11    3.85     3.31     dB
+Trimmed code                                   1       0       0        5
+High-gain gain in band, least                  19.28   17.46   16.86    21.25    dB
+High-gain gain at 2.44 GHz                     19.48   18.12   17.50    21.47    dB
+S11 in band, high gain                         -13.22  -12.23  -13.61   -12.17   dB
+Noise figure, rows (mixer model noisy)         4.23    5.11    3.85     3.32     dB
 Noise figure, two-port (mixer model quiet)     4.10    4.96    3.71     3.22     dB
-IIP3, high gain                                +0.53   -0.59   -4.10    -0.04    dBm
-Low-gain gain at 2.44 GHz                      -0.32   -3.37   -4.33    +2.04    dB
-S11 in band, low gain                          -1.76   -1.46   -1.25    -2.36    dB
-Noise figure, low gain                         13.04   15.39   14.17    10.17    dB
-Low-gain gain change, -40 to -20 dBm           +0.76   +0.93   +1.46    +0.66    dB
-Input common mode, high gain                   0.585   0.573   0.557    0.573    V
-Input common mode, low gain                    0.735   0.742   0.677    0.689    V
+IIP3, high gain                                +0.61   -0.42   -3.85    +0.02    dBm
+Low-gain gain at 2.44 GHz                      -1.24   -1.32   -2.35    +0.22    dB
+Low-gain gain in the transient, -40 dBm        -1.23   -1.32   -2.36    +0.22    dB
+S11 in band, low gain                          -14.44  -11.80  -11.26   -15.03   dB
+Noise figure, low gain                         8.47    9.51    8.13     6.92     dB
+Low-gain gain change, -40 to -20 dBm           +0.23   +0.24   +0.54    +0.27    dB
+IIP3, low gain (make low-gain, run F)          -5.16   -5.32   -8.96    -5.62    dBm
+Input common mode, high gain                   0.585   0.573   0.556    0.573    V
+Input common mode, low gain                    0.624   0.615   0.587    0.602    V
 Output common mode, high gain                  1.792   1.613   1.615    1.972    V
-Output common mode, low gain                   1.800   1.620   1.620    1.980    V
-Supply power, high gain                        4.73    3.89    2.57     5.53     mW
-Supply current with pd asserted                0.004   0.006   0.001    0.002    uA
-Settling after hg falls (supply current 2 %)   290     334     169      212      ns
-Settling after pd is released (2 %)            263     312     447      209      ns
-Least mu, 10 to 20 GHz                         1.0018  1.0014  1.0014   1.0022
-Output common-mode ratio at 2.44 GHz           0.0016  0.0017  0.0017   0.0016
-Gate drive \|v(gp) - v(inp)\| / \|v(inp)\|     1.65    1.73    1.72     1.53
+Output common mode, low gain                   1.796   1.616   1.618    1.976    V
+Supply power, high gain                        4.77    3.93    2.59     5.57     mW
+Supply power, low gain                         2.63    2.18    1.42     3.07     mW
+Supply current with pd asserted                0.0035  0.0060  0.0007   0.0014   uA
+Settling after hg falls (supply current 2 %)   103     60      80       87       ns
+Settling after pd is released (2 %)            264     314     469      211      ns
+Least mu, 0.1 to 10 GHz, both modes            1.0123  1.0113  1.0104   1.0135
+Least mu, 10 to 20 GHz, both modes             1.0058  1.0058  1.0051   1.0059
+Output common-mode ratio at 2.44 GHz           0.0015  0.0042  0.0005   0.0007
+Gate drive \|v(gp) - v(inp)\| / \|v(inp)\|     1.65    1.72    1.72     1.53
 =============================================  ======  ======  =======  =======  =====
 
-The low-gain input is not matched (about 240 Ohm a side), because the low-gain mode exists for large inputs, where sensitivity does not count. The low-gain gain rises with a larger input because the weakly inverted pair's average current grows with the swing, and the 1 dB design target is missed at ss_cold (the project's stretch row lg_compression). Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench). The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
+In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows 1/R of the constant-gm reference, and the input stays matched (S11 of -11.26 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain rises slightly with a larger input (0.23 to 0.54 dB from -40 to -20 dBm, the project's stretch row lg_compression). The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
 
-IIP3 in low gain was run outside CI with ``make low-gain`` on commit 1017cca (3 min 17 s on three cores), as the ``iip3`` bench with hg = 0 on the extracted core. The bench trims in the mode it runs in, and picked the same code as in high gain at the three corners run.
+The low-gain gain spreads 2.57 dB over the four corners. Over the four corners and the seven crossings of the crossings document (run E) it spreads 3.21 dB, from -2.66 dB at ss, 1.62 V, -40 C with res high and cap low to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high, which misses the design target of 2.5 dB and stands in the pending list. The resistor corner still moves it 1.1 to 1.45 dB: by the sizes, about two thirds of the shunt (its poly halves, not the switch's 30 Ohm) follows R, and the tank's own loss does not, while the moderately inverted pair's Gm falls faster than 1/R of the reference (about R^-1.3, inferred from the resistor-corner figures). Device mismatch moves it too: over the 10 fixed-seed samples of run D at tt it reads -2.45 to +0.08 dB (standard deviation 0.76 dB), and over 10 samples a corner at the other corners (run G, ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` on commit 514c58f) it reads -2.51 to -0.01 dB at ss_hot, -4.05 to -0.47 dB at ss_cold and -1.21 to +1.63 dB at ff_cold (standard deviations 0.75, 1.08 and 0.85 dB). One sample of ten at ss_cold falls under -4 dB. The locked low-gain row is judged at the corners without mismatch, and no row judges it with mismatch; the figure stands in the pending list. The same samples move the high-gain gain in band to 15.51 dB at the least (ss_cold, standard deviation 0.84 dB), against 14 dB, and the low-gain S11 to -9.17 dB at the greatest (ss_cold). Both modes move together because the bias currents do: ``op`` runs of the schematic at ss_cold with the kit's mismatch on (seeds 1 to 10, scratch decks not kept) put the constant-gm reference current at 6.04 to 9.21 uA against 7.31 uA without mismatch (13.6 % standard deviation), while the two PMOS copies after it vary 4.8 % and 4.5 % and the NMOS mirror into the sinks 1.5 %. The reference's I R drop is only 57 mV at ss_cold, so a few millivolts of threshold mismatch between its devices move its current by up to a quarter. A reference with more I R drop and larger devices is the next work.
 
-=============================================  ======  =======  =======  =====
-Figure                                         tt      ss_cold  ff_cold  Unit
-=============================================  ======  =======  =======  =====
-Trimmed code, low gain                         1       0        6
-IIP3, low gain                                 -13.27  -15.37   -14.94   dBm
-=============================================  ======  =======  =======  =====
-
-The IIP3 row of the specification holds for high gain. In low gain the pair runs in weak inversion at 60 uA a side, so its IIP3 is 11 to 15 dB lower than in high gain, while its gain is about 20 dB lower.
+IIP3 in low gain was run outside CI with ``make low-gain`` on commit 514c58f (run F, 3 min 40 s of wall time on four cores), as the ``iip3`` bench with hg = 0 on the extracted core. The bench trims in the mode it runs in, and picked code 3 at tt and code 7 at ff_cold (1 and 5 in high gain) and code 0 at the slow corners, so these figures are at the low-gain pick, while the macro keeps the high-gain code in use. The IIP3 row of the specification holds for high gain. In low gain the pair carries half the current, so its IIP3 is 4.9 to 5.8 dB lower than in high gain (-8.96 dBm at ss_cold, still above the -12 dBm of the row), while its gain is about 20 dB lower.
 
 4.3 Tank
 --------
 
-The tank frequencies below come from the ``tune`` bench, as the peak of the gain of each code. At the slow corners code 0 lies at 2.370 GHz, under the top of the band, so the trim picks code 0 (an end code) and the gain at 2.480 GHz falls on the skirt of the tank. The largest step sits at code 0 at ff_cold, so the band cannot be raised further without passing 36 MHz there.
+The tank frequencies below come from the ``tune`` bench, as the peak of the gain of each code. At the slow corners code 0 lies at 2.361 to 2.366 GHz, under the top of the band, so the trim picks code 0 (an end code) and the gain at 2.480 GHz falls on the skirt of the tank. The largest step sits at code 0 at ff_cold, so the band cannot be raised further without passing 36 MHz there.
 
 =========  =======  =======  =======  ======  ==========  ==========
 Corner     f(0)     f(8)     f(15)    Span    Least step  Most step
 =========  =======  =======  =======  ======  ==========  ==========
-tt         2.503    2.272    2.114    8.43    20.15       33.62
-ss_hot     2.369    2.144    1.992    8.65    19.51       32.51
-ss_cold    2.370    2.144    1.992    8.67    19.54       32.58
-ff_cold    2.646    2.409    2.245    8.19    20.19       34.67
+tt         2.489    2.261    2.106    8.35    19.89       33.07
+ss_hot     2.361    2.138    1.987    8.60    19.37       32.19
+ss_cold    2.366    2.141    1.990    8.64    19.47       32.42
+ff_cold    2.624    2.392    2.232    8.08    19.81       33.86
 =========  =======  =======  =======  ======  ==========  ==========
 
-Frequencies are in GHz, the span in percent and the steps in MHz. The bits weigh 27.4, 56.2, 107.3 and 216.5 fF per side at tt, within 5 % of binary.
+Frequencies are in GHz, the span in percent and the steps in MHz. The bits weigh 27.4, 56.2, 107.3 and 216.5 fF per side at tt, within 5 % of binary. The open shunt switch adds its junction and overlap capacitance to the tank in high gain; two fixed unit pairs were removed for it (21 pairs).
 
 5 Noise-figure convention
 =========================
@@ -207,7 +224,7 @@ The noise figure is taken from ngspice's .noise analysis of the whole macro, ref
 6 Typical curves
 ================
 
-The curves below come from the data files that the benches wrote in run C (section 10) on the extracted core, and were drawn by ``make plots`` (``ophrys/curves.py``). The shaded band is 2.405 to 2.480 GHz.
+The curves below come from the data files that the benches wrote in run D (section 10) on the extracted core, and were drawn by ``make plots`` (``ophrys/curves.py``). The shaded band is 2.405 to 2.480 GHz.
 
 .. figure:: curves/gain_codes.png
 
@@ -231,7 +248,7 @@ The curves below come from the data files that the benches wrote in run C (secti
 
 .. figure:: layout.png
 
-   Drawn core, 143 x 244 um.
+   Drawn core, 151 x 261 um.
 
 7 Tester's trim procedure
 =========================
@@ -264,18 +281,19 @@ Flag                                   an end code (0 or 15) is reported
 
 The bank's switch nodes are held through resistors of up to 400 kOhm, and bit 3 turns on at the step from code 7 to code 8, so the wait was set by measurement at ss_hot: the reading at the wait differs from the same burst read at three times the wait by 0.14 dB with 200 ns, 0.08 dB with 250 ns and 0.05 dB with 300 ns. Each burst's amplitude is found by a least-squares fit of a sine, a cosine and an offset at the tone's frequency over the simulator's own time points (``ophrys/burst.py``). The test time counts the analog procedure only and leaves out the tester's own set-up.
 
-The bench compares the pick with the exhaustive AC sweep of the same macro on the same criterion, run in the same ngspice session. The table below gives its results in run C.
+The bench compares the pick with the exhaustive AC sweep of the same macro on the same criterion, run in the same ngspice session. The table below gives its results in run D.
 
 ========================================  ======  ======  =======  =======  =====
 Figure                                    tt      ss_hot  ss_cold  ff_cold  Unit
 ========================================  ======  ======  =======  =======  =====
-Code picked in the transient              1       0       0        6
-Code of the exhaustive AC sweep           1       0       0        6
+Code picked in the transient              1       0       0        5
+Code of the exhaustive AC sweep           1       0       0        5
 Code error (row trim, at most 1)          0       0       0        0        steps
 End code                                  no      yes     yes      no
-Reading at the wait against 3 x wait      0.029   0.051   0.036    0.010    dB
-Noiseless reading against AC, worst       0.106   0.145   0.111    0.084    dB
+Reading at the wait against 3 x wait      0.027   0.049   0.036    0.012    dB
+Noiseless reading against AC, worst       0.097   0.122   0.113    0.086    dB
 Tester's time                             5.18    5.18    5.18     5.18     us
+Time points of the transient              113138  105136  114715   122903
 ========================================  ======  ======  =======  =======  =====
 
 The second reading agrees within 0.1 dB at every corner (the project's row trim_settle), which shows that the wait is long enough. The transient reads about 0.1 dB under the AC sweep on every code alike, from the simulator's step size, so the pick is not moved. At the slow corners the pick is code 0, an end code, because the band lies above the tank's range there (section 4.3). The gain row is still met there.
@@ -304,70 +322,69 @@ The trim on the model uses the tester's criterion on Vout/Es at the three tones.
 8.2 Agreement
 -------------
 
-The ``model`` bench runs the core's two-port and the whole macro in one ngspice session a corner and compares the model's trimmed gain at 2.44 GHz with the macro's AC gain at the same code. The table below gives its results in run C.
+The ``model`` bench runs the core's two-port and the whole macro in one ngspice session a corner and compares the model's trimmed gain at 2.44 GHz with the macro's AC gain at the same code, in high gain with the shunt open. The table below gives its results in run D.
 
 ========================================  ======  ======  =======  =======  =====
 Figure                                    tt      ss_hot  ss_cold  ff_cold  Unit
 ========================================  ======  ======  =======  =======  =====
-Model's trim code                         1       0       0        6
-Macro's exhaustive trim code              1       0       0        6
-Gain at 2.44 GHz, model                   19.520  18.316  17.599   21.481   dB
-Gain at 2.44 GHz, transistors             19.515  18.319  17.601   21.466   dB
-Error (row model, at most 1)              0.004   0.003   0.003    0.015    dB
-Tank frequency of code 8, model           2.2478  2.1220  2.1223   2.3819   GHz
-Gain peak of code 8, model                2.2719  2.1439  2.1444   2.4086   GHz
-Gain peak of code 8, transistors          2.2718  2.1439  2.1444   2.4085   GHz
-Noise figure, model formula               4.38    5.04    4.03     3.76     dB
-Noise figure, transistors                 4.23    5.11    3.85     3.31     dB
-gamma (fitted)                            1.12    1.96    1.11     0.52
+Model's trim code                         1       0       0        5
+Macro's exhaustive trim code              1       0       0        5
+Gain at 2.44 GHz, model                   19.480  18.115  17.497   21.487   dB
+Gain at 2.44 GHz, transistors             19.476  18.124  17.502   21.472   dB
+Error (row model, at most 1)              0.004   0.009   0.005    0.015    dB
+Tank frequency of code 8, model           2.2371  2.1157  2.1193   2.3655   GHz
+Gain peak of code 8, model                2.2611  2.1375  2.1413   2.3922   GHz
+Gain peak of code 8, transistors          2.2613  2.1377  2.1414   2.3923   GHz
+Noise figure, model formula               4.37    5.03    4.03     3.77     dB
+Noise figure, transistors                 4.23    5.11    3.85     3.32     dB
+gamma (fitted)                            1.11    1.94    1.10     0.52
 Sink term (fitted)                        0.61    0.61    0.44     0.59
 ========================================  ======  ======  =======  =======  =====
 
 The model row is met at every corner with more than 60 times margin, because the closure is exact for a linear network and the core's two-port holds everything that the model does not state. The tank frequency where the susceptance crosses zero lies 22 to 27 MHz under the gain peak, because the tank's loaded Q is only about 5 and the coil's series loss turns into a parallel conductance that falls with frequency. The model's own gain peak agrees with the transistors' within 0.1 MHz. The noise formula reads 0.15 to 0.45 dB above the transistors at three corners, because its 4 Rs/RL term assumes a matched input with Gm = 1/Rs. The figure is printed and is not a row.
 
-The planted fault ``tests/faults/coil_parallel_loss.patch`` places the coil's loss resistor across the inductor. The model keeps the stated coil, so the model row catches it: the error is 33.0 to 34.2 dB over the corners in run C.
+The planted fault ``tests/faults/coil_parallel_loss.patch`` places the coil's loss resistor across the inductor. The model keeps the stated coil, so the model row catches it: the error is 33.0 to 34.1 dB over the corners in run D.
 
 8.3 Long records
 ----------------
 
-The records below run outside CI with ``make records``, on commit 1017cca, in 5 min 1 s of wall time on 8 cores. They are written by ``ophrys/records.py`` into the two included tables, which are generated files.
+The records below run outside CI with ``make records``, on commit 514c58f (run H), in 5 min 44 s of wall time on 8 cores. They are written by ``ophrys/records.py`` into the two included tables, which are generated files.
 
 The first record takes the core's two-port at every combination of 1.62, 1.80 and 1.98 V and -40, 27 and 85 C, for the tt process, for ss with res and cap high and for ff with res and cap low (the ``model`` bench with ``--at``), and gives the model's trim code, its gain at 2.44 GHz and least in band at that code, the tank frequency and the gain peak of code 8 against 2.4425 GHz, and the peak of the trimmed code against 2.4425 GHz.
 
 .. include:: records_operating.rst
 
-The trimmed gain stays at 16.97 dB or more over the whole grid, with the least at ss, 1.62 V and -40 C. Supply and temperature move the tank by less than 3 MHz at a process corner, so the trim code does not change with them, and the centre error is set by the process and the passives. At ss with res and cap high the band lies above code 0 at every supply and temperature (the trimmed peak 68 to 73 MHz under 2.4425 GHz), so the trim ends at code 0. Every point met the gain row. The same runs also compare the model with the transistors at every point, and the model row was met at all 27 points (0.0003 to 0.032 dB).
+The trimmed gain stays at 16.86 dB or more over the whole grid, with the least at ss, 1.62 V and -40 C. Supply and temperature move the tank by 5.5 to 9.4 MHz at a process corner, more than before the shunt (under 3 MHz in run C). The shunt's open switch and poly are the new parts on the outputs and likely the cause, which no run has isolated. The trim code still does not change with them, and the centre error is set by the process and the passives. At ss with res and cap high the band lies above code 0 at every supply and temperature (the trimmed peak 72.7 to 81.9 MHz under 2.4425 GHz), so the trim ends at code 0. Every point met the gain row. The same runs also compare the model with the transistors at every point, and the model row was met at all 27 points (0.0012 to 0.031 dB).
 
 The second record trims the model 1000 times at each locked corner, each time with a new seeded draw of every bank and fixed unit (the kit's MIM area mismatch, 4.7e-3 um / sqrt(area), about 32 aF a 3.4 um unit at tt) and the tester's reading noise of 0.05 dB rms with 0.1 dB steps. The code error is counted against the exhaustive pick of the same draw without reading noise, and the gain is the least in band at the picked code.
 
 .. include:: records_mismatch.rst
 
-No draw of any corner missed by two codes or more, and no draw lost the gain row. At tt, 22 of 1000 draws picked a code next to the exhaustive one, because the weakest readings of codes 1 and 2 lie 0.19 dB apart and the reading noise sometimes decides between them. The least in-band gain over the 1000 draws is still within 0.01 dB of the median. The unit mismatch itself is too small to move a code: one unit of 32 aF on a side of about 1 pF shifts the tank by about 0.04 MHz, against steps of 19.5 MHz or more. The slow corners pick the end code 0 in every draw, as the transistors do.
+No draw of any corner missed by two codes or more, and no draw lost the gain row. At ff_cold, 109 of 1000 draws picked a code next to the exhaustive one, where the reading noise decides between two codes whose weakest readings lie close together; the least in-band gain over the 1000 draws is still within 0.01 dB of the median (21.26 against 21.27 dB). At tt no draw missed the exhaustive code. The unit mismatch itself is too small to move a code: one unit of 32 aF on a side of about 1 pF shifts the tank by about 0.04 MHz, against steps of 19.5 MHz or more. The slow corners pick the end code 0 in every draw, as the transistors do.
 
 9 Layout and area
 =================
 
-The core is drawn by one Magic script, ``layout/ophrys_core.tcl``, from the kit's device generators. It is clean in KLayout's and Magic's DRC and matches its schematic in LVS, and every row of section 4 runs on its extracted netlist (capacitance only). The bank and fixed tank array sits at the top with its p and n halves mirrored about the centre line and a column of switches between them, the pair and its sinks sit in the middle, and the bias generator sits at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. The core measures 143 x 244 um, an area of 34936 um2. The coils are not part of the drawn core.
+The core is drawn from the kit's device generators by Magic scripts in ``layout/``: one Tcl file a block (``bias.tcl``, ``pairsinks.tcl`` for the pair and its sinks, ``banktank.tcl`` for the bank and fixed tank, ``shunt.tcl`` for the low-gain shunt), a short file of shared drawing helpers (``helpers.tcl``) and a top file (``ophrys_core.tcl``) that places the blocks and wires the channels between them. ``make layout`` draws it in an emptied folder. It is clean in KLayout's and Magic's DRC and matches its schematic in LVS, and every row of section 4 runs on its extracted netlist (capacitance only).
+
+The bank and fixed tank array sits at the top with its p and n halves mirrored about the centre line and a column of switches between them. The shunt sits under it, its two halves of res_high_po units mirrored about the centre line and its pfet switch and driver on the line. The pair and its sinks sit in the middle, and the bias generator sits at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. The core measures 151.1 x 260.6 um, an area of 39372 um2. The blocks measure 99.4 x 92.0 um (bank and tank), 44.1 x 10.9 um (shunt), 59.8 x 62.1 um (pair and sinks) and 142.9 x 67.0 um (bias). The coils are not part of the drawn core.
+
+Blocks that did not change in the low-gain change draw the same geometry as before. ``layout/xor.py`` flattens each named cell of two GDS files and XORs them layer by layer. Against the GDS that ``make layout`` drew at commit 6d7fa2d, the layout before the low-gain change, the command ``klayout -zz -r layout/xor.py -rd a=OLD.gds -rd b=build/layout/ophrys_core.gds -rd cells=bias,pairsinks,banktank,shunt`` printed ``pairsinks: equal``; ``bias`` differs by its split high-gain master and the lgon decode, ``banktank`` by two fixed unit pairs turned into fillers (met4 only, 16.8 um2), and ``shunt`` is new. The split into one file a block, commit fa6838a, drew ``bias``, ``pairsinks``, ``banktank`` and the whole ``ophrys_core`` equal to commit 6d7fa2d by the same command.
 
 10 Release state
 ================
 
-Run C is ``make check`` on commit 1017cca, which runs the Python tests, draws the layout and runs ``signoff run`` on both configurations, in 9 min 6 s of wall time on 8 cores. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF OPEN, because the low-gain row stands in the pending list. The three planted faults were caught: the bank unit left off its switch by LVS, Cc returned to its own source by the gain row (12.11 dB at ss_cold), and the coil loss placed in parallel by the model row.
+Run D is ``signoff run --release`` on both configurations on commit 514c58f, with the figures of section 4. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 27 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 14 min 43 s of wall time and 82 core-minutes on 8 cores: 21 of 21 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (12.02 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.87 dB at ss_cold) and the coil loss placed in parallel by the model row (34.08 dB at ss_cold). The bank unit left off its switch is caught by LVS in the core's run.
 
-The release bars were run with ``signoff run --release`` on commit 309d669. The table below gives the verdicts.
+=========================  =====================
+Configuration              signoff run --release
+=========================  =====================
+ophrys_core                SIGNOFF PASS
+ophrys_tank                SIGNOFF PASS
+=========================  =====================
 
-=========================  ==================  =====================
-Configuration              signoff run         signoff run --release
-=========================  ==================  =====================
-ophrys_core                SIGNOFF PASS        SIGNOFF PASS
-ophrys_tank                SIGNOFF OPEN        SIGNOFF FAIL
-=========================  ==================  =====================
+CI runs ``make check``, which runs the same configurations without the release bars and prints the pending list. No row of the specification is open. The pending list holds the figures still missed that no locked row gates, each with its best figure:
 
-The release run of ophrys_tank fails on the low-gain row alone, because a release allows no open row and the row carries no record of out-of-reach attempts in the locked limits. Every other check of both runs passed, with the same figures as run C.
-
-The pending list holds two rows, each with its best figure:
-
-- The low-gain row is missed at ss_cold (-4.33 dB) and ff_cold (+2.04 dB) against -4 to +2 dB. Three settings of the low-gain current were recorded on the extracted core (45, 70 and 60 uA a side), and the figure spreads 6.4 dB over the corners against a 6 dB window, so no current meets it. The tank, low at the cap-high corners, causes most of the spread, and it cannot be raised because of the largest step at ff_cold.
-- At the crossing of ss, 1.62 V and -40 C with res and cap low (``make crossings``, not a locked corner) the tuning span is 7.98 % against 8 %. The same step at ff_cold leaves no room to widen the span.
-
-The stretch rows of the noise figure (4.23 dB against 4 dB) and of the centre frequency (170.7 MHz against 100 MHz) and the design target of low-gain gain change (1.46 dB at ss_cold against 1 dB) are missed and printed by every run. They gate nothing.
+- The tuning span at the crossings of ss, 1.62 V and -40 C with cap low (``make crossings``, run E) is 7.85 % with res low and 7.86 % with res high, against 8 %. The largest step at ff_cold leaves no room to widen the span.
+- The low-gain gain spreads 3.21 dB over the four corners and the seven crossings, against the design target of 2.5 dB (section 4.2).
+- The stretch rows of the noise figure (4.23 dB against 4 dB at tt) and of the centre frequency (181.2 MHz against 100 MHz at tt) are missed.

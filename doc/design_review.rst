@@ -5,7 +5,7 @@ ophrys-tank design review
 1 Findings
 ==========
 
-The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). The rows R10 to R14 come from the review of the first cut.
+The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). Run D is ``signoff run --release`` on both configurations on commit 514c58f (extracted core, with the low-gain shunt drawn), and run E is ``make crossings`` (``tune``, ``trimmed`` and ``main`` at the seven crossings) on the same commit. The rows R10 to R14 come from the review of the first cut, R15 and R16 from the review of the drawn core, and L1 to L4 from the review of the low-gain change; D1 records the design chosen for low gain.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - A low-gain current fixed at 1/20 of high gain put the low-gain gain over +2 dB at ff_cold.
      - high
      - The low-gain branch has its own master in the bias block, set from the simulated low-gain gain to 45 uA a side at tt (1/27 of high gain). A first setting of 40 uA missed -4 dB at the slow corners.
-     - ``trimmed`` at every corner in run A: -3.22 dB (ss_cold) to +0.35 dB (ff_cold).
+     - ``trimmed`` at every corner in run A: -3.22 dB (ss_cold) to +0.35 dB (ff_cold). The current setting was later replaced by the ratio design (R15, D1).
    * - R5
      - A model built from a Gm measured under one load misses the transistors by 1.5 to 2 dB.
      - medium
@@ -50,7 +50,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - The low-gain pair compresses at the -20 dBm input of IEEE 802.15.4.
      - medium
      - None beyond the 45 uA low-gain current. The gain now rises, not falls, at -20 dBm (0.94 dB at tt). The 1 dB target is missed at ss_cold (1.35 dB) and is kept in the failures list. No locked row covers it.
-     - ``main`` prints ``lg_compression_db`` (the gain at -40 dBm less the gain at -20 dBm) at every corner, judged by the project's stretch row lg_compression. Run C: 1.46 dB of rise at ss_cold with the 60 uA current.
+     - ``main`` prints ``lg_compression_db`` (the gain at -40 dBm less the gain at -20 dBm) at every corner, judged by the project's stretch row lg_compression. Run C: 1.46 dB of rise at ss_cold with the 60 uA current. With the pair at half the high-gain current (L1), run D reads 0.23 to 0.54 dB.
    * - R8
      - A hill-climbing trim stops on plateaus and hides bad readings.
      - medium
@@ -91,3 +91,38 @@ The plan of the macro was reviewed before design by reading it against the speci
      - medium
      - The ``trim`` bench reads the macro through its pins in one transient a corner: code pins stepped from 0 to 15, a wait of 300 ns after each change, three 8 ns bursts at -40 dBm, amplitudes fitted by the project's own code with seeded reading noise, against the exhaustive AC sweep in the same session. It prints the tester's time (5.18 us).
      - ``trim`` at every corner in run C: code error 0, and the same bursts read at three times the wait agree within 0.051 dB (row trim_settle).
+   * - R15
+     - The low-gain spread comes from the bias, not from the tank: at -40 C with the resistor and capacitor corners swapped the extracted low-gain gain read -4.33 to -0.74 dB at ss and +0.46 to +2.04 dB at ff, so process and supply moved it 4.6 dB, the resistor corner 1.1 to 2.9 dB and the capacitor corner 0.5 to 0.7 dB. The weakly inverted pair's gm followed a current set to about 1/(mu Cox R^2).
+     - high
+     - Low gain by a ratio (D1). The failures document keeps the weak-inversion spread with its cause.
+     - ``gain_low`` at every corner in run D: -1.24 (tt), -1.32 (ss_hot), -2.35 (ss_cold), +0.22 dB (ff_cold), 2.57 dB of spread. The four swapped-passives corners in run E: -0.90, -2.66, +0.54 and -0.89 dB.
+   * - R16
+     - The bank sits about five codes low, so the slow corners trim at the end code 0 and the centre stretch row is missed.
+     - medium
+     - Not fixed in this change. The shunt's switch adds off capacitance, which was met by removing two fixed unit pairs (21 now), so the bank sits where it did: end code 0 at ss_hot and ss_cold and code 5 at ff_cold.
+     - ``tune`` and ``trimmed`` at every corner in run D: code 8 lies 181.2 MHz under 2.4425 GHz at tt (stretch row centre, missed and listed), the ``trim`` bench flags the end code at ss_hot and ss_cold. Run E: end code 0 at three of the seven crossings.
+   * - L1
+     - A quarter of the high-gain current cannot carry -20 dBm at the cold corners: about 1 to 1.3 dB of compression and S11 of -7 to -8 dB at ss_cold with res high.
+     - high
+     - The sinks keep half of the high-gain current in low gain: the high-gain master is split into two halves of 8 fingers, of which the base half stays on in low gain, beside the 60 uA branch, about 660 uA a side at tt.
+     - ``main`` in run D: the low-gain gain rises by 0.23, 0.24, 0.54 and 0.27 dB from -40 to -20 dBm (stretch row lg_compression, 1 dB). Low-gain S11 in run D: -14.44, -11.80, -11.26 and -15.03 dB (stretch row s11_low, -8 dB), and -11.00 to -15.60 dB at the crossings in run E. Low-gain supply power 2.63 mW at tt.
+   * - L2
+     - The ratio cancels the resistor corner but not the part of the bias current's spread that the constant-gm law does not explain, estimated at about 3 dB.
+     - medium
+     - The low-gain branch current was measured first (``op`` of the bias on the schematic at -40 C with the passives held): 8.28 uA at ss and 1.62 V against 9.06 uA at ff and 1.98 V. At ff the current rose from 7.40 to 9.06 uA over the supply range, mostly from the start-up kick leaking at 1.98 V; the sense device was widened from 1 to 4 um (7.40 to 8.44 uA). A cascoded reference does not fit under 1.62 V at ss_cold, where the PMOS diode takes 1.19 V, and 1 um mirrors barely changed the supply share. A reference built of the shunt's unit widened the spread (2.96 against 2.62 dB) and was reverted (failures document). The shunt halves are res_high_po units of the reference resistor's width.
+     - ``gain_low`` and ``gain_low_centred`` at the four corners in run D (2.57 dB of spread) and the seven crossings in run E. Over all eleven the spread is 3.21 dB (-2.66 dB at ss, 1.62 V, -40 C with res high and cap low, to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high), over the 2.5 dB target, and stands in the pending list with its cause.
+   * - L3
+     - The switch must be a pfet_01v8, because both its terminals sit at vdd, and its on-resistance and off-state loading conflict at ss and 1.62 V.
+     - medium
+     - A pfet_01v8 of 70 um (14 fingers) with its gate driven to vss through an inverter from the decode's lgon, about 30 Ohm across at tt, counted in the halves. 130 um cost 107 MHz and 0.5 % of span at ff_cold on the schematic, so the smaller switch was kept and two fixed unit pairs removed from the tank.
+     - ``tune`` in run D: span 8.35, 8.60, 8.64 and 8.08 %, steps 19.37 to 33.86 MHz. ``trimmed``: high-gain gain 16.86 dB or more. ``stability`` and ``stability_wide`` in both modes: least mu 1.0104 and 1.0051 (ss_cold). The span at the two ss, cap-low crossings of run E (7.85 and 7.86 %) is missed and listed.
+   * - L4
+     - The shunt follows hg within a gate delay while the sink bias settles later, so for a while after each change the gain is neither mode's.
+     - low
+     - The settling after hg falls and after pd is released is measured at every corner, and the ``main`` bench opens its low-gain windows 700 ns after hg falls and its restart window 1.5 us after pd is released. pd opens the switch (lgon is the NOR of hg and pd) and stops the currents.
+     - ``main`` in run D: supply current within 2 % 60 to 103 ns after hg falls and 211 to 469 ns after pd is released; transient low-gain gain -1.23, -1.32, -2.36 and +0.22 dB, equal to the AC figure within 0.01 dB; current with pd asserted 0.0007 to 0.006 uA.
+   * - D1
+     - Design choice for low gain: the mode's gain must hold -4 to +2 dB at every corner by a ratio rather than by a current.
+     - high
+     - Chosen: the plan's design (architecture, sections 1, 3, 4 and 5), half of the high-gain current in moderate inversion, so Gm follows 1/R of the constant-gm reference, and a switched res_high_po shunt across the tank, Av = Gm (R_sh/2 || RL). It keeps the input near a match and the pair out of compression at -20 dBm (L1). Other ways were not built: a lower current alone is the weak-inversion design of R15, and an attenuator ahead of the pair would put its switches' loss and capacitance ahead of the pair in high gain, where the noise figure has 0.39 dB of margin at ss_hot.
+     - The rows of R15, L1 and L3. The planted fault ``tests/faults/shunt_wrong_phase.patch`` (the switch driven by the wrong phase of the decode, shunt closed in high gain) is caught by the gain row in run D: 1.87 dB at ss_cold.

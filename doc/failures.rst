@@ -52,7 +52,22 @@ Each failure met while the macro was built is listed with its cause and its fix.
      - A 2 um MIM (9.5 fF) from each output to the opposite input cancels it for the differential signal. Least mu from 10 to 20 GHz is then 1.0014 or more.
    * - The extracted low-gain gain fell to -8.8 dB at ss_cold.
      - With the tank low at the slow corners, 2.44 GHz sits on the skirt of the tank in low gain.
-     - The tank was re-centred as far as the largest step allows, and the low-gain current raised from 45 to 60 uA. The figure still spreads 6.4 dB over the corners against a 6 dB window and misses narrowly at both cold corners (section 4).
+     - The tank was re-centred as far as the largest step allows, and the low-gain current raised from 45 to 60 uA. The figure still spread 6.4 dB over the corners against a 6 dB window. The tank was not the main cause (next entry).
+   * - The extracted low-gain gain spread 6.4 dB over the corners, -4.33 dB at ss_cold and +2.04 dB at ff_cold against -4 to +2 dB, after three settings of the low-gain current.
+     - The low-gain pair ran in weak inversion at 60 uA a side, where gm = I/(n VT) follows the current, and the constant-gm loop sets that current to about 1/(mu Cox R^2). The ``trimmed`` bench at -40 C with the resistor and capacitor corners swapped showed process and supply moving the figure 4.6 dB, the resistor corner 1.1 to 2.9 dB and the capacitor corner (the tank) only 0.5 to 0.7 dB. A change of the current moves every corner together, so it cannot narrow the spread.
+     - Low gain by a ratio: the sinks keep half of the high-gain current (the base half of the high-gain master and the 60 uA branch, about 660 uA a side at tt), so the pair stays in moderate inversion and its Gm follows 1/R of the reference, and a switched res_high_po shunt of the reference resistor's type loads the tank (``cells/shunt.spice``). On the extracted core the figure spreads 2.57 dB over the four corners (-2.35 dB at ss_cold to +0.22 dB at ff_cold) and 3.21 dB with the seven crossings (section 4).
+   * - The reference current rose 22 % from 1.62 to 1.98 V at ff and -40 C with the passives held (7.40 to 9.06 uA), where the constant-gm law predicts almost no change; it also put the ss against ff ratio at -40 C (8.28 against 9.06 uA) far from the 1/(mu Cox) law.
+     - The start-up sense device (1 um wide) could not hold the start node low against the long pull-up at 1.98 V and -40 C, so the kick device conducted and added current into the reference while it ran.
+     - The sense device was widened to 4 um, four times the pull-up's worst current: 7.40 to 8.44 uA over the same supply range (``op`` runs of the bias on the schematic, scratch decks not kept). The rest of the supply share comes from the channel-length modulation of the 0.5 um mirrors: 1 um mirrors barely changed it, and a cascoded reference does not fit, because the PMOS diode takes 1.19 V of the 1.62 V supply at ss_cold (its gate at 0.43 V). Both were left out.
+   * - A reference resistor built of ten series units of the shunt's unit (w = 1.41 um, l = 1.88 um), so that its heads and temperature coefficient match the shunt's, widened the low-gain spread over the four corners to 2.96 dB from 2.62 dB (``trimmed`` on the schematic).
+     - The short units' head resistance moves the other way from the body over the corners, and the reference's loop gain to it is not the shunt's.
+     - The reference keeps its single long resistor. The remaining resistor share of the spread is listed with its figure in section 4.
+   * - A 130 um shunt switch (the plan's size for 20 Ohm at ss) lowered the tank by 107 MHz at tt and cut the span at ff_cold from 8.18 to 7.65 % (``tune`` on the schematic).
+     - Its drain and source junctions and its gate overlap sit on the outputs in high gain and do not track the MIMs.
+     - A 70 um switch, about 30 Ohm across at tt, with its on-resistance counted in the shunt's halves and two fixed unit pairs removed from the tank (21 pairs).
+   * - The first drawn shunt, with units of 0.51 um, put the low-gain gain at -1.68 dB at tt and -2.76 dB at ss_cold on the extracted core, 1 dB under the centre of the window.
+     - The units' heads and contacts add more resistance than the unit's length gives, and the extracted poly capacitance adds to the tank, so the shunt loaded the tank more than on the schematic.
+     - Units of 0.7 um: -1.24 dB at tt and -2.35 dB at ss_cold, extracted (run D).
 
 2 Bench failures
 ================
@@ -82,6 +97,12 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - The model bench's noise run stopped with "RHS invalid" while ngspice still exited with 0.
      - ngspice refuses .noise under a save list and then reports a missing vector only as an error line.
      - The deck deletes the save list before the noise run, and the bench fails on any error line in the log.
+   * - The ``main`` bench read a 1.1 dB gain expansion at -20 dBm in low gain at ss_hot, which the AC gain and a finer step did not show.
+     - With the default truncation-error tolerance ngspice took too few points a period inside the large tone's window.
+     - The deck sets trtol=0.05, as the trim deck does: 0.23 to 0.52 dB of change over the corners on the schematic.
+   * - After the shunt was added, the ``main`` bench's low-gain windows read the gain before the bias had settled from the hg change.
+     - The switch follows hg within a gate delay, but the sink bias settles in 60 to 110 ns after hg falls (supply current within 2 %).
+     - The low-gain windows open 700 ns after hg falls, and the settling is printed at every corner (the hg event of the settle post-processing).
 
 3 Layout failures
 =================
@@ -102,19 +123,23 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - A second ``gds write`` in one Magic session lost the poly resistor marker (86/20), so LVS saw a generic poly resistor.
      - Behaviour of Magic 8.3 seen here.
      - The layout script writes the GDS once.
+   * - The first drawn shunt, with units of 0.5 um, failed Magic's DRC on P+poly.1a.
+     - The kit's rule needs the poly resistor's implant to overlap a body of at least 0.51 um.
+     - Units of 0.7 um (see section 1 for the length chosen).
 
 4 Targets still missed
 ======================
 
-The figures below are missed on the extracted core in the run ``make signoff`` on commit 3252e8a.
+The figures below are missed on the extracted core in run D (``signoff run --release`` on commit 514c58f) and run E (``make crossings`` on the same commit). Every row of the specification is met at every corner, and the low-gain row, missed before the low-gain change, is met at every corner and crossing (-2.66 to +0.54 dB).
 
-- The low-gain row (-4 to +2 dB) is missed at ss_cold (-4.33 dB) and at ff_cold (+2.04 dB). Three settings were recorded on the extracted core. With 45 uA a side and the first bank layout the figure was -8.84 dB at ss_cold. With 70 uA and the shrunk bank unit it spread from -3.11 dB (ss_cold) to +3.22 dB (ff_cold). With 60 uA, the setting kept, it spreads from -4.33 to +2.04 dB. The spread of 6.4 dB exceeds the 6 dB window, so no current meets it. The tank causes most of it: at ss_cold with res and cap low the same circuit reads -0.74 dB, so the low tank of the cap-high corners at the high-gain trim code costs about 3.5 dB.
-- The low-gain gain rises by 1.46 dB at ss_cold when the input goes from -40 to -20 dBm, over the 1 dB target (``main`` bench). At tt it rises 0.76 dB.
-- The gate drive is 1.53 at ff_cold, under the 1.6 target, while it is 1.65 at tt and 1.73 at ss_hot (``trimmed`` bench).
+- The low-gain gain spreads 3.21 dB over the four corners and the seven crossings against the design target of 2.5 dB (2.57 dB over the four corners alone). The resistor corner still moves it 1.1 to 1.45 dB, because the moderately inverted pair's Gm falls faster than 1/R of the reference while only about two thirds of the load follows R. Three attempts at the spread are recorded in section 1: the start-up sense device (the supply share), a reference built of the shunt's unit (wider, reverted) and the shunt unit's length (centres the window, does not narrow it).
+- With device mismatch the low-gain gain reads -4.05 dB in one of ten fixed-seed samples at ss_cold (``signoff sim`` of ``trimmed`` with 10 samples a corner, run G), under the -4 dB limit that the locked row holds at the corners without mismatch; the high-gain gain falls to 15.51 dB in the same samples. The constant-gm reference current varies 13.6 % (standard deviation, ``op`` of the schematic at ss_cold, seeds 1 to 10), because its I R drop is only 57 mV there; the PMOS copies after it add about 4.5 % each. Not mended yet.
+- The tuning span is 7.85 % and 7.86 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 %.
+- The gate drive is 1.53 at ff_cold, under the 1.6 target, while it is 1.65 at tt and 1.72 at ss_hot (``trimmed`` bench).
 - The noise figure stretch row of 4 dB at tt reads 4.23 dB. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
-- The centre of the tank (code 8) lies 170.7 MHz below 2.4425 GHz at tt, over the 100 MHz stretch row. The largest step at ff_cold (34.7 MHz against 36 MHz) caps how high the band can sit, so the band was not raised further.
+- The centre of the tank (code 8) lies 181.2 MHz below 2.4425 GHz at tt, over the 100 MHz stretch row. The largest step at ff_cold (33.9 MHz against 36 MHz) caps how high the band can sit, so the band was not raised further.
 
 5 Corners run for the tank
 ==========================
 
-The ``tune`` bench was run at ff_cold, ss_cold and ss_hot before the rest of the macro was closed. The figures of the extracted tank at every corner are in the results document, section 3, and at the crossings in the crossings document.
+The ``tune`` bench was run at ff_cold, ss_cold and ss_hot before the rest of the macro was closed. The figures of the extracted tank at every corner are in the results document, section 3, and in the datasheet, section 4.3, and at the crossings in the crossings document.

@@ -31,4 +31,11 @@ The extracted netlist holds about 1,400 elements against about 200 in the schema
 
 The long records (``make records``) and the low-gain IIP3 (``make low-gain``) run outside CI. Their times are given in the datasheet, section 8.3.
 
-The crossings (``make crossings``, three corners, three benches) take about 7 minutes on one thread and are not part of CI.
+The crossings (``make crossings``, seven crossings, three benches) run outside CI.
+
+3 After the low-gain change
+===========================
+
+Run D, ``signoff run --release`` on commit 514c58f on the 8-core development machine, took 14 min 43 s of wall time and 82 core-minutes for ``signoff/ophrys_tank.toml`` (the rows 750 s, the three planted faults 133 s) and 27 s for ``signoff/ophrys_core.toml``. The ``main`` transient now keeps 82,000 to 96,000 time points a corner, against 35,781 before, because its deck sets trtol=0.05 and its low-gain windows open 700 ns after hg falls. The single benches were not timed alone on this commit.
+
+On the same commit, outside CI: the ``main`` bench of ``make crossings`` at the seven crossings took 4 min 42 s of wall time on seven workers, ``make low-gain`` (the ``iip3`` bench in low gain at four corners) 3 min 40 s on four workers, ``make records`` 5 min 44 s on 8 cores, and ``trimmed`` with 10 mismatch samples at three corners (run G, 30 runs) 1 min 14 s on 8 workers.

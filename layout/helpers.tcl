@@ -120,4 +120,40 @@ proc move_to {x y} {
     move to [snap $x]um [snap $y]um
 }
 
+# Defines rect, stack and strap_strips in the calling block's namespace, with x given from
+# the block's centre line, its variable centre
+proc centred_shapes {} {
+    uplevel 1 {
+        proc rect {layer x1 y1 x2 y2} {
+            variable centre
+            helpers::rect $layer [expr {$x1 + $centre}] $y1 [expr {$x2 + $centre}] $y2
+        }
+        proc stack {x1 y1 x2 y2 from to} {
+            foreach shape [helpers::stack_shapes $x1 $y1 $x2 $y2 $from $to] {
+                rect {*}$shape
+            }
+        }
+        # Metal 1 to metal 2 on each diffusion strip of a device, over the
+        # span of the even strips' strap and then of the odd strips' one
+        proc strap_strips {strips even odd} {
+            set k 0
+            foreach s $strips {
+                set span [expr {$k % 2 ? $odd : $even}]
+                stack [expr {$s - 0.13}] [lindex $span 0] [expr {$s + 0.13}] [lindex $span 1] m1 m2
+                incr k
+            }
+        }
+    }
+}
+
+}
+
+# Draws a block whose namespace holds a draw procedure into its own cell,
+# and returns the block's width and height
+proc draw_namespace_cell {name} {
+    load $name -silent
+    set size [${name}::draw]
+    select clear
+    box 0 0 0 0
+    return $size
 }

@@ -60,16 +60,7 @@ proc size_of {table name} {
 }
 
 # Shapes are given from the centre line
-proc rect {layer x1 y1 x2 y2} {
-    variable centre
-    helpers::rect $layer [expr {$x1 + $centre}] $y1 [expr {$x2 + $centre}] $y2
-}
-
-proc stack {x1 y1 x2 y2 from to} {
-    foreach shape [helpers::stack_shapes $x1 $y1 $x2 $y2 $from $to] {
-        rect {*}$shape
-    }
-}
+helpers::centred_shapes
 
 # Substrate tap strip under a metal1 strap
 proc tap {x1 y1 x2 y2} {
@@ -353,12 +344,7 @@ proc pair_device {side inner bottom tap_y} {
     # source and drain straps
     set source_y [list [expr {$bottom + 0.3}] [expr {$bottom + 2.1}]]
     set drain_y  [list [expr {$top - 2.1}] [expr {$top - 0.3}]]
-    set k 0
-    foreach s $strips {
-        set span [expr {$k % 2 ? $drain_y : $source_y}]
-        stack [expr {$s - 0.13}] [lindex $span 0] [expr {$s + 0.13}] [lindex $span 1] m1 m2
-        incr k
-    }
+    strap_strips $strips $source_y $drain_y
     set x1 [expr {[lindex $strips 0] - 0.2}]
     set x2 [expr {[lindex $strips end] + 0.2}]
     rect m2 $x1 [lindex $source_y 0] $x2 [lindex $source_y 1]
@@ -745,9 +731,5 @@ proc draw {} {
 # ------------------------------------------------------------------------------
 
 proc draw_pairsinks {} {
-    load pairsinks -silent
-    set size [pairsinks::draw]
-    select clear
-    box 0 0 0 0
-    return $size
+    return [draw_namespace_cell pairsinks]
 }

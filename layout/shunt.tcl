@@ -60,16 +60,7 @@ proc size_of {name} {
 }
 
 # Shapes are given from the centre line
-proc rect {layer x1 y1 x2 y2} {
-    variable centre
-    helpers::rect $layer [expr {$x1 + $centre}] $y1 [expr {$x2 + $centre}] $y2
-}
-
-proc stack {x1 y1 x2 y2 from to} {
-    foreach shape [helpers::stack_shapes $x1 $y1 $x2 $y2 $from $to] {
-        rect {*}$shape
-    }
-}
+helpers::centred_shapes
 
 proc via1 {x y} {
     rect m1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -202,12 +193,7 @@ proc switch_device {} {
     # Strips to their straps, straps out to the links
     set lower [list [expr {$bottom + 0.3}] [expr {$bottom + 2.1}]]
     set upper [list [expr {$top - 2.1}] [expr {$top - 0.3}]]
-    set k 0
-    foreach s $strips {
-        set span [expr {$k % 2 ? $upper : $lower}]
-        stack [expr {$s - 0.13}] [lindex $span 0] [expr {$s + 0.13}] [lindex $span 1] m1 m2
-        incr k
-    }
+    strap_strips $strips $lower $upper
     rect m2 [expr {-$link_x - 0.2}] [lindex $upper 0] [expr {[lindex $strips end-1] + 0.19}] [lindex $upper 1]
     rect m2 [expr {[lindex $strips 0] - 0.19}] [lindex $lower 0] [expr {$link_x + 0.2}] [lindex $lower 1]
     foreach x [list [expr {-$link_x}] $link_x] span [list $upper $lower] {
@@ -313,9 +299,5 @@ proc draw {} {
 # ------------------------------------------------------------------------------
 
 proc draw_shunt {} {
-    load shunt -silent
-    set size [shunt::draw]
-    select clear
-    box 0 0 0 0
-    return $size
+    return [draw_namespace_cell shunt]
 }

@@ -1,6 +1,6 @@
 # ophrys-tank
 
-ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for an IEEE 802.15.4 receiver. It takes the differential antenna signal through an off-chip balun and drives the passive quadrature mixer directly. Its input is a capacitor cross-coupled common-gate pair, so each input pin drives the source of its own transistor and, through a MIM capacitor, the gate of the opposite one. Cascoded NMOS sinks take the place of source inductors, and an LC tank of two lumped 4 nH coils and a 4-bit binary MIM bank sets the band. The tank code is set once on the tester by a trim procedure, and a 3-bit bias trim is held at code 4.
+ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for an IEEE 802.15.4 receiver. It takes the differential antenna signal through an off-chip balun and drives the passive quadrature mixer directly. Its input is a capacitor cross-coupled common-gate pair, so each input pin drives the source of its own transistor and, through a MIM capacitor, the gate of the opposite one. Cascoded NMOS sinks take the place of source inductors, and an LC tank of two lumped 4 nH coils and a 4-bit binary MIM bank sets the band. In low gain the sinks drop to half of the high-gain current and a res_high_po shunt is switched across the tank, so the low gain is set by a ratio of resistors. The tank code is set once on the tester by a trim procedure, and a 3-bit bias trim is held at code 4.
 
 ```
                  vdd                 vdd
@@ -9,11 +9,13 @@ ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for 
                   |                   |
    outp ----------+--- bank, tank ----+---------- outn   MIM bank, switches at the virtual ground
                   |                   |
+                  +--- R/2 --sw-- R/2 +                   shunt, res_high_po halves, pfet switch on in low gain
+                  |                   |
                  M1p                 M1n              common-gate pair, nfet_01v8, 80 um
                   |  gp         gn    |               gp: Cc from inn, Cn from outn
    inp -----------+                   +---------- inn   gn: Cc from inp, Cn from outp
                   |                   |
-               sink p              sink n             cascoded nfet_01v8, high- or low-gain branch
+               sink p              sink n             cascoded nfet_01v8, half the current in low gain
                   |                   |
                  vss                 vss
    bias: constant-gm reference with start-up, 3-bit trim, vg replica, cascode bias, pd and hg decode
@@ -33,45 +35,46 @@ The macro has the pins below. Control pins are static CMOS levels at vdd.
 | trim2..trim0 | input | bias current trim, 4 = nominal, about 5 % a step |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
-## 2 Results at the typical corner
+## 2 Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the typical curves, the tester's trim procedure and the model. The figures below come from the drawn and extracted core (capacitance only), from run C, `make check` on commit 1017cca, at tt (1.80 V, 27 C), with the trim code found by each bench.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the typical curves, the tester's trim procedure and the model. The figures below come from the drawn and extracted core (capacitance only), from run D, `signoff run --release` on commit 514c58f, with the trim code found by each bench. The limit column gives the specification's limit, or the project's own for the stretch rows.
 
-| Figure | Limit | tt | Unit | Bench |
-|---|---|---|---|---|
-| High-gain gain, least over 2.405 to 2.480 GHz, after trim | >= 14 | 19.24 | dB | trimmed |
-| S11, greatest over the band, high gain | <= -9 | -13.56 | dB | trimmed |
-| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch) | 4.23 | dB | trimmed |
-| Noise figure with the mixer model noiseless | | 4.10 | dB | trimmed |
-| Low-gain gain at 2.44 GHz | -4 to +2 | -0.32 | dB | trimmed |
-| IIP3, tones at 2.440 and 2.445 GHz | >= -12 | 0.53 | dBm | iip3 |
-| Trim code of the tester's procedure in the time domain against the exhaustive sweep | <= 1 | 0 | steps | trim |
-| Tester's time for the trim | | 5.18 | us | trim |
-| Model's trimmed gain at 2.44 GHz against the transistors | <= 1 | 0.004 | dB | model |
-| Supply power, high gain | <= 10 | 4.73 | mW | main |
-| Transient gain after supply ramp | >= 14 | 19.39 | dB | main |
-| Transient gain after power-down and restart | >= 14 | 19.40 | dB | main |
-| Supply current with pd asserted | <= 1 | 0.0040 | uA | main |
-| Least mu, 0.1 to 10 GHz, both modes | >= 1 | 1.0081 | | stability |
-| Least mu, 10 to 20 GHz, both modes | >= 1 | 1.0018 | | stability |
-| Tuning span | >= 8 | 8.43 | % | tune |
-| Least and greatest tank step | 18 to 36 | 20.15, 33.62 | MHz | tune |
-| Centre frequency at code 8 against 2.4425 GHz | <= 100 (stretch) | 170.7 | MHz | tune |
-| Core area | reported | 34936 | um2 | layout |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Bench |
+|---|---|---|---|---|---|---|---|
+| High-gain gain, least over 2.405 to 2.480 GHz, after trim | >= 14 | 19.28 | 17.46 | 16.86 | 21.25 | dB | trimmed |
+| S11, greatest over the band, high gain | <= -9 | -13.22 | -12.23 | -13.61 | -12.17 | dB | trimmed |
+| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch at tt) | 4.23 | 5.11 | 3.85 | 3.32 | dB | trimmed |
+| IIP3, tones at 2.440 and 2.445 GHz, high gain | >= -12 | +0.61 | -0.42 | -3.85 | +0.02 | dBm | iip3 |
+| Low-gain gain at 2.44 GHz | -4 to +2 (-3 to +1 stretch) | -1.24 | -1.32 | -2.35 | +0.22 | dB | trimmed |
+| S11, greatest over the band, low gain | <= -8 stretch | -14.44 | -11.80 | -11.26 | -15.03 | dB | trimmed |
+| Noise figure at 2.44 GHz, low gain | | 8.47 | 9.51 | 8.13 | 6.92 | dB | trimmed |
+| Low-gain gain change, -40 to -20 dBm | within 1 stretch | +0.23 | +0.24 | +0.54 | +0.27 | dB | main |
+| IIP3, low gain (`make low-gain`, run F) | | -5.16 | -5.32 | -8.96 | -5.62 | dBm | iip3 |
+| Supply power, high gain | <= 10 at tt | 4.77 | 3.93 | 2.59 | 5.57 | mW | main |
+| Supply power, low gain | | 2.63 | 2.18 | 1.42 | 3.07 | mW | main |
+| Trim code error of the tester's procedure in the time domain | <= 1 | 0 | 0 | 0 | 0 | steps | trim |
+| Model's trimmed gain at 2.44 GHz against the transistors | <= 1 | 0.004 | 0.009 | 0.005 | 0.015 | dB | model |
+| Transient gain after supply ramp, and after power-down | >= 14 | 19.48 | 18.11 | 17.46 | 21.48 | dB | main |
+| Supply current with pd asserted | <= 1 | 0.0035 | 0.0060 | 0.0007 | 0.0014 | uA | main |
+| Least mu, 0.1 to 10 GHz, both modes | >= 1 | 1.0123 | 1.0113 | 1.0104 | 1.0135 | | stability |
+| Least mu, 10 to 20 GHz, both modes | >= 1 | 1.0058 | 1.0058 | 1.0051 | 1.0059 | | stability |
+| Tuning span | >= 8 | 8.35 | 8.60 | 8.64 | 8.08 | % | tune |
+| Least and greatest tank step | 18 to 36 | 19.89, 33.07 | 19.37, 32.19 | 19.47, 32.42 | 19.81, 33.86 | MHz | tune |
+| Centre frequency at code 8 against 2.4425 GHz | <= 100 stretch at tt | 181.2 | 304.8 | 301.1 | 50.2 | MHz | tune |
 
-Every row of the specification is met on the extracted core at all four corners except the low-gain row, which reads -4.33 dB at ss_cold and +2.04 dB at ff_cold after three recorded attempts and stands in `signoff/pending`, which CI prints. The two stretch rows are missed at tt and gate nothing.
+Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 3.21 dB, over the 2.5 dB design target. That figure, the tuning span of 7.85 % at two crossings and the two stretch rows missed at tt stand in `signoff/pending`, which CI prints. The core's area is 39372 um2.
 
 ## 3 Layout
 
-The core is drawn by one Magic script, `layout/ophrys_core.tcl`, from the kit's device generators, and is clean in KLayout's and Magic's DRC and matches its schematic in LVS. It measures 143 x 244 um (34936 um2). The tuning bank sits at the top with its p and n halves mirrored about the centre line and a column of switches between them, the common-gate pair and its sinks in the middle, and the bias generator at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3.
+The core is drawn from the kit's device generators by Magic scripts in `layout/`: one Tcl file a block (bias, pair and sinks, bank and fixed tank, low-gain shunt), a short file of shared drawing helpers and a top file that places the blocks. It is clean in KLayout's and Magic's DRC and matches its schematic in LVS. It measures 151.1 x 260.6 um (39372 um2). The tuning bank sits at the top with its p and n halves mirrored about the centre line and a column of switches between them, the shunt under it with its switch on the centre line, the common-gate pair and its sinks in the middle, and the bias generator at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. `layout/xor.py` compares the blocks of two drawn cores layer by layer in KLayout; the datasheet, section 9, gives its result against the layout before the low-gain change.
 
 ![Layout of ophrys_core](doc/layout.png)
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. In run C the first ended SIGNOFF PASS and the second SIGNOFF OPEN. Three planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row) and the coil's loss resistor placed in parallel (the model row).
+The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. Four planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row), the low-gain shunt's switch driven by the wrong phase of the decode (the gain row) and the coil's loss resistor placed in parallel (the model row).
 
-The release bars, `signoff run --release`, were run on commit 309d669: `signoff/ophrys_core.toml` ended SIGNOFF PASS and `signoff/ophrys_tank.toml` ended SIGNOFF FAIL, because the low-gain row is still open.
+The release bars, `signoff run --release`, were run on commit 514c58f (run D): both `signoff/ophrys_core.toml` and `signoff/ophrys_tank.toml` ended SIGNOFF PASS.
 
 The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
 
@@ -88,7 +91,7 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, the core `ophrys_core` and the macro `ophrys_tank` |
-| layout | the Magic script of the core and the script that draws its picture |
+| layout | the Magic scripts of the core, one a block with shared helpers and a top file, the script that draws its picture and the block XOR |
 | crossings | the configuration of the crossings |
 | benches | the ngspice decks and their shared surroundings |
 | ophrys | measurements, the trim procedure and its ngspice instrument, the model and its bench, the long records and the datasheet plots |
