@@ -61,16 +61,16 @@ Settling after pd is released                267     328     295     354     459
 3 Low gain over the passives
 ============================
 
-The table below sets the low-gain gain at the two cold corners out as the review of the drawn core did, with the figure of the weak-inversion design before the low-gain change (``trimmed`` on the extracted core at the high-gain trim code, from the review) beside that of run D (locked corners) and run E (crossings).
+The table below sets the low-gain gain at the two cold corners out as the review of the drawn core did, with the figure of the weak-inversion design before the low-gain change (``trimmed`` on the extracted core at the high-gain trim code, from the review of the drawn core, finding R15) beside that of run D (locked corners) and run E (crossings).
 
-=================  =================  =================  =================  =================
-Process, supply    res high, cap high res low, cap high  res high, cap low  res low, cap low
-=================  =================  =================  =================  =================
-ss, 1.62 V, before -4.33              -1.42              -3.63              -0.74
-ss, 1.62 V, now    -2.35 (ss_cold)    -0.90 (C4)         -2.66 (C5)         -1.22 (C2)
-ff, 1.98 V, before +0.46              +1.57              +0.93              +2.04
-ff, 1.98 V, now    -0.57 (C3)         +0.54 (C6)         -0.89 (C7)         +0.22 (ff_cold)
-=================  =================  =================  =================  =================
+=====================  ==================  ==================  ==================  ==================
+Process, supply        res high, cap high  res low, cap high   res high, cap low   res low, cap low
+=====================  ==================  ==================  ==================  ==================
+ss, 1.62 V, before     -4.33               -1.42               -3.63               -0.74
+ss, 1.62 V, now        -2.35 (ss_cold)     -0.90 (C4)          -2.66 (C5)          -1.22 (C2)
+ff, 1.98 V, before     +0.46               +1.57               +0.93               +2.04
+ff, 1.98 V, now        -0.57 (C3)          +0.54 (C6)          -0.89 (C7)          +0.22 (ff_cold)
+=====================  ==================  ==================  ==================  ==================
 
 Figures are in dB at -40 C. Over these eight points the spread fell from 6.37 to 3.20 dB. Process and supply now move the figure 1.4 to 1.8 dB (against 4.6 dB before), the resistor corner 1.1 to 1.45 dB (against 1.1 to 2.9 dB) and the capacitor corner 0.3 dB (against 0.5 to 0.7 dB). Over the four locked corners of run D (-1.24, -1.32, -2.35 and +0.22 dB) and the seven crossings the low-gain gain spreads 3.21 dB, from -2.66 dB at C5 to +0.54 dB at C6, which misses the design target of 2.5 dB and stands in the pending list. The resistor corner is the largest share left: the moderately inverted pair's Gm falls faster than 1/R of the reference (about R^-1.3), while only about two thirds of the low-gain load, the shunt's res_high_po halves, follows R, and the switch's on-resistance and the tank's own loss do not. The locked row (-4 to +2 dB) and the centred stretch row (-3 to +1 dB) are met at every corner and crossing.
 

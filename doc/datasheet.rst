@@ -154,8 +154,7 @@ Coupling outn to gp, outp to gn                reported      1.26               
 Low-gain gain, centred (gain_low_centred)      -3 to +1      -2.35     ss_cold       dB
                                                              +0.22     ff_cold       dB
 Low-gain S11 in band (s11_low)                 <= -8         -11.26    ss_cold       dB
-Low-gain gain change, -40 to -20 dBm           within 1      +0.54     ss_cold       dB
-(lg_compression)
+Gain change at -20 dBm (lg_compression)        within 1      +0.54     ss_cold       dB
 =============================================  ============  ========  ============  ======
 
 4.2 Figures at every corner

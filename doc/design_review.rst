@@ -124,5 +124,5 @@ The plan of the macro was reviewed before design by reading it against the speci
    * - D1
      - Design choice for low gain: the mode's gain must hold -4 to +2 dB at every corner by a ratio rather than by a current.
      - high
-     - Chosen: the plan's design (architecture, sections 1, 3, 4 and 5), half of the high-gain current in moderate inversion, so Gm follows 1/R of the constant-gm reference, and a switched res_high_po shunt across the tank, Av = Gm (R_sh/2 || RL). It keeps the input near a match and the pair out of compression at -20 dBm (L1). Other ways were not built: a lower current alone is the weak-inversion design of R15, and an attenuator ahead of the pair would put its switches' loss and capacitance ahead of the pair in high gain, where the noise figure has 0.39 dB of margin at ss_hot.
+     - Chosen: the plan's design (architecture, sections 1, 3, 4 and 5), half of the high-gain current in moderate inversion, so Gm follows 1/R of the constant-gm reference more closely than in weak inversion (about R^-1.3 as built), and a switched res_high_po shunt across the tank, Av = Gm (R_sh/2 || RL). It keeps the input near a match and the pair out of compression at -20 dBm (L1). Other ways were not built: a lower current alone is the weak-inversion design of R15, and a switched attenuator at the input would add its switches' loss and capacitance to the input in high gain, where the noise figure has 0.39 dB of margin at ss_hot.
      - The rows of R15, L1 and L3. The planted fault ``tests/faults/shunt_wrong_phase.patch`` (the switch driven by the wrong phase of the decode, shunt closed in high gain) is caught by the gain row in run D: 1.87 dB at ss_cold.
