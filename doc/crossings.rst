@@ -49,7 +49,7 @@ Low-gain S11 in band               <= -8     -13.93  -14.50  -15.53  -14.58  -11
 Low-gain noise figure                        9.24    7.55    7.23    7.43    8.26    6.83    7.33    dB
 Transient gain, high gain          >= 14     18.03   19.32   20.53   19.32   17.62   22.01   20.18   dB
 Transient gain, low gain                     -1.58   -1.21   -0.57   -0.87   -2.67   +0.54   -0.89   dB
-Low-gain change, -40 to -20 dBm    within 1  +0.20   +0.32   +0.47   +0.33   +0.53   +0.27   +0.46   dB
+Low-gain compression at -20 dBm    -1 to 1   0.20    0.32    0.47    0.33    0.53    0.27    0.46    dB
 Gain after restart                 >= 14     18.03   19.32   20.53   19.32   17.62   22.01   20.18   dB
 Supply power, high gain                      4.48    3.76    3.92    3.76    2.59    5.57    3.92    mW
 Supply power, low gain                       2.51    2.07    2.15    2.07    1.42    3.07    2.15    mW

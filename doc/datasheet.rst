@@ -154,7 +154,7 @@ Coupling outn to gp, outp to gn                reported      1.26               
 Low-gain gain, centred (gain_low_centred)      -3 to +1      -2.35     ss_cold       dB
                                                              +0.22     ff_cold       dB
 Low-gain S11 in band (s11_low)                 <= -8         -11.26    ss_cold       dB
-Gain change at -20 dBm (lg_compression)        within 1      +0.54     ss_cold       dB
+Compression at -20 dBm (lg_compression)        -1 to +1      0.54      ss_cold       dB
 =============================================  ============  ========  ============  ======
 
 4.2 Figures at every corner
@@ -176,7 +176,7 @@ Low-gain gain at 2.44 GHz                      -1.24   -1.32   -2.35    +0.22   
 Low-gain gain in the transient, -40 dBm        -1.23   -1.32   -2.36    +0.22    dB
 S11 in band, low gain                          -14.44  -11.80  -11.26   -15.03   dB
 Noise figure, low gain                         8.47    9.51    8.13     6.92     dB
-Low-gain gain change, -40 to -20 dBm           +0.23   +0.24   +0.54    +0.27    dB
+Low-gain compression, -40 to -20 dBm           0.23    0.24    0.54     0.27     dB
 IIP3, low gain (make low-gain, run F)          -5.16   -5.32   -8.96    -5.62    dBm
 Input common mode, high gain                   0.585   0.573   0.556    0.573    V
 Input common mode, low gain                    0.624   0.615   0.587    0.602    V
@@ -193,7 +193,7 @@ Output common-mode ratio at 2.44 GHz           0.0015  0.0042  0.0005   0.0007
 Gate drive \|v(gp) - v(inp)\| / \|v(inp)\|     1.65    1.72    1.72     1.53
 =============================================  ======  ======  =======  =======  =====
 
-In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows 1/R of the constant-gm reference, and the input stays matched (S11 of -11.26 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain rises slightly with a larger input (0.23 to 0.54 dB from -40 to -20 dBm, the project's stretch row lg_compression). The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
+In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows 1/R of the constant-gm reference, and the input stays matched (S11 of -11.26 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain falls slightly with a larger input: the gain at -20 dBm lies 0.23 to 0.54 dB under the gain at -40 dBm (the project's stretch row lg_compression, within 1 dB either way), where the weakly inverted pair of the earlier design expanded by up to 1.46 dB. The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
 
 The low-gain gain spreads 2.57 dB over the four corners. Over the four corners and the seven crossings of the crossings document (run E) it spreads 3.21 dB, from -2.66 dB at ss, 1.62 V, -40 C with res high and cap low to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high, which misses the design target of 2.5 dB and stands in the pending list. The resistor corner still moves it 1.1 to 1.45 dB: by the sizes, about two thirds of the shunt (its poly halves, not the switch's 30 Ohm) follows R, and the tank's own loss does not, while the moderately inverted pair's Gm falls faster than 1/R of the reference (about R^-1.3, inferred from the resistor-corner figures). Device mismatch moves it too: over the 10 fixed-seed samples of run D at tt it reads -2.45 to +0.08 dB (standard deviation 0.76 dB), and over 10 samples a corner at the other corners (run G, ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` on commit 514c58f) it reads -2.51 to -0.01 dB at ss_hot, -4.05 to -0.47 dB at ss_cold and -1.21 to +1.63 dB at ff_cold (standard deviations 0.75, 1.08 and 0.85 dB). One sample of ten at ss_cold falls under -4 dB. The locked low-gain row is judged at the corners without mismatch, and no row judges it with mismatch; the figure stands in the pending list. The same samples move the high-gain gain in band to 15.51 dB at the least (ss_cold, standard deviation 0.84 dB), against 14 dB, and the low-gain S11 to -9.17 dB at the greatest (ss_cold). Both modes move together because the bias currents do: ``op`` runs of the schematic at ss_cold with the kit's mismatch on (seeds 1 to 10, scratch decks not kept) put the constant-gm reference current at 6.04 to 9.21 uA against 7.31 uA without mismatch (13.6 % standard deviation), while the two PMOS copies after it vary 4.8 % and 4.5 % and the NMOS mirror into the sinks 1.5 %. The reference's I R drop is only 57 mV at ss_cold, so a few millivolts of threshold mismatch between its devices move its current by up to a quarter. A reference with more I R drop and larger devices is the next work.
 
@@ -353,7 +353,7 @@ The first record takes the core's two-port at every combination of 1.62, 1.80 an
 
 .. include:: records_operating.rst
 
-The trimmed gain stays at 16.86 dB or more over the whole grid, with the least at ss, 1.62 V and -40 C. Supply and temperature move the tank by 5.5 to 9.4 MHz at a process corner, more than before the shunt (under 3 MHz in run C). The shunt's open switch and poly are the new parts on the outputs and likely the cause, which no run has isolated. The trim code still does not change with them, and the centre error is set by the process and the passives. At ss with res and cap high the band lies above code 0 at every supply and temperature (the trimmed peak 72.7 to 81.9 MHz under 2.4425 GHz), so the trim ends at code 0. Every point met the gain row. The same runs also compare the model with the transistors at every point, and the model row was met at all 27 points (0.0012 to 0.031 dB).
+The trimmed gain stays at 16.86 dB or more over the whole grid, with the least at ss, 1.62 V and -40 C. Supply and temperature move the tank by 5.5 to 9.4 MHz at a process corner, more than before the shunt (under 3 MHz in ``make records`` on commit 1017cca). The shunt's open switch and poly are the new parts on the outputs and likely the cause, which no run has isolated. The trim code still does not change with them, and the centre error is set by the process and the passives. At ss with res and cap high the band lies above code 0 at every supply and temperature (the trimmed peak 72.7 to 81.9 MHz under 2.4425 GHz), so the trim ends at code 0. Every point met the gain row. The same runs also compare the model with the transistors at every point, and the model row was met at all 27 points (0.0012 to 0.031 dB).
 
 The second record trims the model 1000 times at each locked corner, each time with a new seeded draw of every bank and fixed unit (the kit's MIM area mismatch, 4.7e-3 um / sqrt(area), about 32 aF a 3.4 um unit at tt) and the tester's reading noise of 0.05 dB rms with 0.1 dB steps. The code error is counted against the exhaustive pick of the same draw without reading noise, and the gain is the least in band at the picked code.
 
@@ -372,6 +372,8 @@ Blocks that did not change in the low-gain change draw the same geometry as befo
 
 10 Release state
 ================
+
+The runs named in this datasheet are all on commit 514c58f, on the extracted core: run D is ``signoff run --release`` on both configurations, run E is ``make crossings`` (section 4.2 and the crossings document), run F is ``make low-gain``, run G is ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` and run H is ``make records``. Commit 743c0cf and later changed no circuit or drawn geometry: a KLayout XOR of every cell against run D's GDS is empty, and the later changes are documents, the crossings configuration, a tightened project stretch row and the layout scripts' shared procedures.
 
 Run D is ``signoff run --release`` on both configurations on commit 514c58f, with the figures of section 4. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 27 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 14 min 43 s of wall time and 82 core-minutes on 8 cores: 21 of 21 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (12.02 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.87 dB at ss_cold) and the coil loss placed in parallel by the model row (34.08 dB at ss_cold). The bank unit left off its switch is caught by LVS in the core's run.
 

@@ -50,7 +50,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - The low-gain pair compresses at the -20 dBm input of IEEE 802.15.4.
      - medium
      - None beyond the 45 uA low-gain current. The gain now rises, not falls, at -20 dBm (0.94 dB at tt). The 1 dB target is missed at ss_cold (1.35 dB) and is kept in the failures list. No locked row covers it.
-     - ``main`` prints ``lg_compression_db`` (the gain at -40 dBm less the gain at -20 dBm) at every corner, judged by the project's stretch row lg_compression. Run C: 1.46 dB of rise at ss_cold with the 60 uA current. With the pair at half the high-gain current (L1), run D reads 0.23 to 0.54 dB.
+     - ``main`` prints ``lg_compression_db`` (the gain at -40 dBm less the gain at -20 dBm) at every corner, judged by the project's stretch row lg_compression. Run C: 1.46 dB of rise at ss_cold with the 60 uA current. With the pair at half the high-gain current (L1), run D reads 0.23 to 0.54 dB of compression, and the row now holds 1 dB either way.
    * - R8
      - A hill-climbing trim stops on plateaus and hides bad readings.
      - medium
@@ -105,7 +105,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - A quarter of the high-gain current cannot carry -20 dBm at the cold corners: about 1 to 1.3 dB of compression and S11 of -7 to -8 dB at ss_cold with res high.
      - high
      - The sinks keep half of the high-gain current in low gain: the high-gain master is split into two halves of 8 fingers, of which the base half stays on in low gain, beside the 60 uA branch, about 660 uA a side at tt.
-     - ``main`` in run D: the low-gain gain rises by 0.23, 0.24, 0.54 and 0.27 dB from -40 to -20 dBm (stretch row lg_compression, 1 dB). Low-gain S11 in run D: -14.44, -11.80, -11.26 and -15.03 dB (stretch row s11_low, -8 dB), and -11.00 to -15.60 dB at the crossings in run E. Low-gain supply power 2.63 mW at tt.
+     - ``main`` in run D: the low-gain gain falls by 0.23, 0.24, 0.54 and 0.27 dB from -40 to -20 dBm (stretch row lg_compression, within 1 dB either way). Low-gain S11 in run D: -14.44, -11.80, -11.26 and -15.03 dB (stretch row s11_low, -8 dB), and -11.00 to -15.60 dB at the crossings in run E. Low-gain supply power 2.63 mW at tt.
    * - L2
      - The ratio cancels the resistor corner but not the part of the bias current's spread that the constant-gm law does not explain, estimated at about 3 dB.
      - medium

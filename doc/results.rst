@@ -32,7 +32,7 @@ Noise figure at 2.44 GHz      <= 5.5          4.23    5.11    3.85     3.32     
 Two-port noise figure                         4.10    4.96    3.71     3.22     dB
 Low-gain gain                 -4 to +2        -1.24   -1.32   -2.35    +0.22    dB
 Low-gain S11 in band          <= -8 stretch   -14.44  -11.80  -11.26   -15.03   dB
-Low-gain change, -20 dBm      within 1        +0.23   +0.24   +0.54    +0.27    dB
+Low-gain compression          -1 to +1        0.23    0.24    0.54     0.27     dB
 IIP3                          >= -12          +0.61   -0.42   -3.85    +0.02    dBm
 Trim code error               <= 1            0       0       0        0        steps
 Tuning span                   >= 8            8.35    8.60    8.64     8.08     %
@@ -74,4 +74,4 @@ The frequencies are in GHz. The bits weigh 27.4, 56.2, 107.3 and 216.5 fF per si
 4 Low gain at the largest input
 ===============================
 
-The ``main`` bench measures the low-gain gain with a -40 dBm and a -20 dBm tone. The gain rises with the larger tone by 0.23 dB at tt, 0.24 dB at ss_hot, 0.54 dB at ss_cold and 0.27 dB at ff_cold, within the 1 dB of the project's stretch row lg_compression. With the weakly inverted pair of the earlier design it rose by up to 1.46 dB (run C).
+The ``main`` bench measures the low-gain gain with a -40 dBm and a -20 dBm tone. The gain falls with the larger tone by 0.23 dB at tt, 0.24 dB at ss_hot, 0.54 dB at ss_cold and 0.27 dB at ff_cold, within the 1 dB either way of the project's stretch row lg_compression. With the weakly inverted pair of the earlier design it rose by up to 1.46 dB (``make check`` on commit 1017cca).

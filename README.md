@@ -48,8 +48,8 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Low-gain gain at 2.44 GHz | -4 to +2 (-3 to +1 stretch) | -1.24 | -1.32 | -2.35 | +0.22 | dB | trimmed |
 | S11, greatest over the band, low gain | <= -8 stretch | -14.44 | -11.80 | -11.26 | -15.03 | dB | trimmed |
 | Noise figure at 2.44 GHz, low gain | | 8.47 | 9.51 | 8.13 | 6.92 | dB | trimmed |
-| Low-gain gain change, -40 to -20 dBm | within 1 stretch | +0.23 | +0.24 | +0.54 | +0.27 | dB | main |
-| IIP3, low gain (`make low-gain`, run F) | | -5.16 | -5.32 | -8.96 | -5.62 | dBm | iip3 |
+| Low-gain compression, gain at -40 dBm less gain at -20 dBm | -1 to +1 stretch | 0.23 | 0.24 | 0.54 | 0.27 | dB | main |
+| IIP3, low gain (`make low-gain` on commit 514c58f) | | -5.16 | -5.32 | -8.96 | -5.62 | dBm | iip3 |
 | Supply power, high gain | <= 10 at tt | 4.77 | 3.93 | 2.59 | 5.57 | mW | main |
 | Supply power, low gain | | 2.63 | 2.18 | 1.42 | 3.07 | mW | main |
 | Trim code error of the tester's procedure in the time domain | <= 1 | 0 | 0 | 0 | 0 | steps | trim |
