@@ -193,11 +193,11 @@ Output common-mode ratio at 2.44 GHz           0.0015  0.0042  0.0005   0.0007
 Gate drive \|v(gp) - v(inp)\| / \|v(inp)\|     1.65    1.72    1.72     1.53
 =============================================  ======  ======  =======  =======  =====
 
-In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows 1/R of the constant-gm reference, and the input stays matched (S11 of -11.26 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain falls slightly with a larger input: the gain at -20 dBm lies 0.23 to 0.54 dB under the gain at -40 dBm (the project's stretch row lg_compression, within 1 dB either way), where the weakly inverted pair of the earlier design expanded by up to 1.46 dB. The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
+In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows the constant-gm reference's 1/R more closely than in weak inversion, and the input stays matched (S11 of -11.26 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain falls slightly with a larger input: the gain at -20 dBm lies 0.23 to 0.54 dB under the gain at -40 dBm (the project's stretch row lg_compression, within 1 dB either way), where the weakly inverted pair of the earlier design expanded by up to 1.46 dB. The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
 
 The low-gain gain spreads 2.57 dB over the four corners. Over the four corners and the seven crossings of the crossings document (run E) it spreads 3.21 dB, from -2.66 dB at ss, 1.62 V, -40 C with res high and cap low to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high, which misses the design target of 2.5 dB and stands in the pending list. The resistor corner still moves it 1.1 to 1.45 dB: by the sizes, about two thirds of the shunt (its poly halves, not the switch's 30 Ohm) follows R, and the tank's own loss does not, while the moderately inverted pair's Gm falls faster than 1/R of the reference (about R^-1.3, inferred from the resistor-corner figures). Device mismatch moves it too: over the 10 fixed-seed samples of run D at tt it reads -2.45 to +0.08 dB (standard deviation 0.76 dB), and over 10 samples a corner at the other corners (run G, ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` on commit 514c58f) it reads -2.51 to -0.01 dB at ss_hot, -4.05 to -0.47 dB at ss_cold and -1.21 to +1.63 dB at ff_cold (standard deviations 0.75, 1.08 and 0.85 dB). One sample of ten at ss_cold falls under -4 dB. The locked low-gain row is judged at the corners without mismatch, and no row judges it with mismatch; the figure stands in the pending list. The same samples move the high-gain gain in band to 15.51 dB at the least (ss_cold, standard deviation 0.84 dB), against 14 dB, and the low-gain S11 to -9.17 dB at the greatest (ss_cold). Both modes move together because the bias currents do: ``op`` runs of the schematic at ss_cold with the kit's mismatch on (seeds 1 to 10, scratch decks not kept) put the constant-gm reference current at 6.04 to 9.21 uA against 7.31 uA without mismatch (13.6 % standard deviation), while the two PMOS copies after it vary 4.8 % and 4.5 % and the NMOS mirror into the sinks 1.5 %. The reference's I R drop is only 57 mV at ss_cold, so a few millivolts of threshold mismatch between its devices move its current by up to a quarter. A reference with more I R drop and larger devices is the next work.
 
-IIP3 in low gain was run outside CI with ``make low-gain`` on commit 514c58f (run F, 3 min 40 s of wall time on four cores), as the ``iip3`` bench with hg = 0 on the extracted core. The bench trims in the mode it runs in, and picked code 3 at tt and code 7 at ff_cold (1 and 5 in high gain) and code 0 at the slow corners, so these figures are at the low-gain pick, while the macro keeps the high-gain code in use. The IIP3 row of the specification holds for high gain. In low gain the pair carries half the current, so its IIP3 is 4.9 to 5.8 dB lower than in high gain (-8.96 dBm at ss_cold, still above the -12 dBm of the row), while its gain is about 20 dB lower.
+IIP3 in low gain was run outside CI with ``make low-gain`` on commit 514c58f (run F, 3 min 40 s of wall time on four cores), as the ``iip3`` bench with hg = 0 on the extracted core. The bench trims in the mode it runs in, and picked code 3 at tt and code 7 at ff_cold (1 and 5 in high gain) and code 0 at the slow corners, so these figures are at the low-gain pick, while the macro keeps the high-gain code in use. The IIP3 row of the specification holds for high gain. In low gain, with half the current in the pair, the IIP3 is 4.9 to 5.8 dB lower than in high gain (-8.96 dBm at ss_cold, still above the -12 dBm of the row), while its gain is about 20 dB lower.
 
 4.3 Tank
 --------

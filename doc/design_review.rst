@@ -99,7 +99,7 @@ The plan of the macro was reviewed before design by reading it against the speci
    * - R16
      - The bank sits about five codes low, so the slow corners trim at the end code 0 and the centre stretch row is missed.
      - medium
-     - Not fixed in this change. The shunt's switch adds off capacitance, which was met by removing two fixed unit pairs (21 now), so the bank sits where it did: end code 0 at ss_hot and ss_cold and code 5 at ff_cold.
+     - Not fixed in this change. The shunt's switch adds off capacitance, which was met by removing two fixed unit pairs (21 now), so the bank sits about where it did (code 8 at 2.261 GHz at tt against 2.272 GHz in run C): end code 0 at ss_hot and ss_cold and code 5 at ff_cold.
      - ``tune`` and ``trimmed`` at every corner in run D: code 8 lies 181.2 MHz under 2.4425 GHz at tt (stretch row centre, missed and listed), the ``trim`` bench flags the end code at ss_hot and ss_cold. Run E: end code 0 at three of the seven crossings.
    * - L1
      - A quarter of the high-gain current cannot carry -20 dBm at the cold corners: about 1 to 1.3 dB of compression and S11 of -7 to -8 dB at ss_cold with res high.
@@ -109,7 +109,7 @@ The plan of the macro was reviewed before design by reading it against the speci
    * - L2
      - The ratio cancels the resistor corner but not the part of the bias current's spread that the constant-gm law does not explain, estimated at about 3 dB.
      - medium
-     - The low-gain branch current was measured first (``op`` of the bias on the schematic at -40 C with the passives held): 8.28 uA at ss and 1.62 V against 9.06 uA at ff and 1.98 V. At ff the current rose from 7.40 to 9.06 uA over the supply range, mostly from the start-up kick leaking at 1.98 V; the sense device was widened from 1 to 4 um (7.40 to 8.44 uA). A cascoded reference does not fit under 1.62 V at ss_cold, where the PMOS diode takes 1.19 V, and 1 um mirrors barely changed the supply share. A reference built of the shunt's unit widened the spread (2.96 against 2.62 dB) and was reverted (failures document). The shunt halves are res_high_po units of the reference resistor's width.
+     - The reference current that sets the low-gain branch was measured first (``op`` of the bias on the schematic at -40 C with the passives held, scratch decks not kept): 8.28 uA at ss and 1.62 V against 9.06 uA at ff and 1.98 V, where the constant-gm law puts ff under ss. At ff the current rose from 7.40 to 9.06 uA over the supply range, mostly from the start-up kick leaking at 1.98 V; the sense device was widened from 1 to 4 um (7.40 to 8.44 uA). A cascoded reference does not fit under 1.62 V at ss_cold, where the PMOS diode takes 1.19 V, and 1 um mirrors barely changed the supply share. A reference built of the shunt's unit widened the spread (2.96 against 2.62 dB) and was reverted (failures document). The shunt halves are res_high_po units of the reference resistor's width.
      - ``gain_low`` and ``gain_low_centred`` at the four corners in run D (2.57 dB of spread) and the seven crossings in run E. Over all eleven the spread is 3.21 dB (-2.66 dB at ss, 1.62 V, -40 C with res high and cap low, to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high), over the 2.5 dB target, and stands in the pending list with its cause.
    * - L3
      - The switch must be a pfet_01v8, because both its terminals sit at vdd, and its on-resistance and off-state loading conflict at ss and 1.62 V.

@@ -66,7 +66,7 @@ Each failure met while the macro was built is listed with its cause and its fix.
      - Its drain and source junctions and its gate overlap sit on the outputs in high gain and do not track the MIMs.
      - A 70 um switch, about 30 Ohm across at tt, with its on-resistance counted in the shunt's halves and two fixed unit pairs removed from the tank (21 pairs).
    * - The first drawn shunt, with units of 0.51 um, put the low-gain gain at -1.68 dB at tt and -2.76 dB at ss_cold on the extracted core, 1 dB under the centre of the window.
-     - The units' heads and contacts add more resistance than the unit's length gives, and the extracted poly capacitance adds to the tank, so the shunt loaded the tank more than on the schematic.
+     - The halves, 14 units of 0.51 um in parallel, came out lower in resistance than the centre of the window needs; the share of the heads in a short unit's resistance was not known before the extraction.
      - Units of 0.7 um: -1.24 dB at tt and -2.35 dB at ss_cold, extracted (run D).
 
 2 Bench failures
@@ -123,9 +123,9 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - A second ``gds write`` in one Magic session lost the poly resistor marker (86/20), so LVS saw a generic poly resistor.
      - Behaviour of Magic 8.3 seen here.
      - The layout script writes the GDS once.
-   * - The first drawn shunt, with units of 0.5 um, failed Magic's DRC on P+poly.1a.
-     - The kit's rule needs the poly resistor's implant to overlap a body of at least 0.51 um.
-     - Units of 0.7 um (see section 1 for the length chosen).
+   * - The first drawn shunt, with units of 0.5 um long, failed Magic's DRC with "xhrpoly resistor width < 0.35 (P+ poly.1a)".
+     - The rule names the resistor body's drawn width; at that length the kit's generator drew the body layer narrower than the rule allows. Where inside the generator this comes from was not traced.
+     - Longer units. 0.7 um, kept for the gain (section 1), is clean in Magic's and KLayout's DRC.
 
 4 Targets still missed
 ======================

@@ -62,7 +62,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Least and greatest tank step | 18 to 36 | 19.89, 33.07 | 19.37, 32.19 | 19.47, 32.42 | 19.81, 33.86 | MHz | tune |
 | Centre frequency at code 8 against 2.4425 GHz | <= 100 stretch at tt | 181.2 | 304.8 | 301.1 | 50.2 | MHz | tune |
 
-Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 3.21 dB, over the 2.5 dB design target. That figure, the tuning span of 7.85 % at two crossings and the two stretch rows missed at tt stand in `signoff/pending`, which CI prints. The core's area is 39372 um2.
+Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 3.21 dB, over the 2.5 dB design target. That figure, the tuning span of 7.85 % at two crossings, the two stretch rows missed at tt, the gate-drive target and the low-gain gain under device mismatch (-4.05 dB in one of ten fixed-seed samples at ss_cold, from the bias reference's current) stand in `signoff/pending`, which CI prints. The core's area is 39372 um2.
 
 ## 3 Layout
 
