@@ -62,6 +62,15 @@ proc size_of {table name} {
 # Shapes are given from the centre line
 helpers::centred_shapes
 
+# Fingers and finger width of each of a cascode's two groups a side: an odd
+# nf is drawn as nf half-width fingers a group, an even nf as nf/2 full ones
+proc cascode_groups {nf w} {
+    if {$nf % 2} {
+        return [list $nf [expr {double($w) / (2 * $nf)}]]
+    }
+    return [list [expr {$nf / 2}] [expr {double($w) / $nf}]]
+}
+
 # Substrate tap strip under a metal1 strap
 proc tap {x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
@@ -396,20 +405,8 @@ proc draw {} {
     set ml_finger [expr {double($ml_w) / $ml_drawn}]
 
     # cascodes: two groups a side
-    if {$mhc_nf % 2} {
-        set hc_nf $mhc_nf
-        set hc_w [expr {double($mhc_w) / (2 * $mhc_nf)}]
-    } else {
-        set hc_nf [expr {$mhc_nf / 2}]
-        set hc_w [expr {double($mhc_w) / $mhc_nf}]
-    }
-    if {$mlc_nf % 2} {
-        set lc_nf $mlc_nf
-        set lc_w [expr {double($mlc_w) / (2 * $mlc_nf)}]
-    } else {
-        set lc_nf [expr {$mlc_nf / 2}]
-        set lc_w [expr {double($mlc_w) / $mlc_nf}]
-    }
+    lassign [cascode_groups $mhc_nf $mhc_w] hc_nf hc_w
+    lassign [cascode_groups $mlc_nf $mlc_w] lc_nf lc_w
     set casc_width [expr {2 * [mos_width $mhc_l 2] + 4 * [mos_width $mlc_l $lc_nf] \
         + 4 * [mos_width $mhc_l $hc_nf] + 7 * 0.6 + 2 * 1.2}]
 
