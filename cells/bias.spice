@@ -39,19 +39,25 @@ XNnor2  lgon   pd     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * Constant-gm reference
 * ------------------------------------------------------------------------------
-XPref1  vp     vp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2
-+       ad=1.16   as=2.32   pd=8.58   ps=17.16
-* Wide fingers for low Vdsat, so vg keeps headroom at ss_cold
-XPref2  vn     vp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2
-+       ad=1.16   as=2.32   pd=8.58   ps=17.16
-XNref1  vn     vn     vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1
-+       ad=1.16   as=1.16   pd=8.58   ps=8.58
-* Same W and L as the sink bottom device, so the reference gm tracks the sinks
-XNref2  vp     vn     rs     vss  sky130_fd_pr__nfet_01v8  w=16    l=1     nf=4
-+       ad=2.32   as=3.48   pd=17.16  ps=25.74
-* Ratio of 4 to XNref1
-XRref   rs     vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=6.15
-* Sets 10 uA in each branch at tt
+XPref1  vp     vp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=48    l=3     nf=6
++       ad=6.96   as=9.28   pd=49.74  ps=66.32
+* 144 um2 at W/L of 16, because XPcopy takes its current outside the
+* loop, where a mirror error is not divided
+XPref2  vn     vp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=48    l=3     nf=6
++       ad=6.96   as=9.28   pd=49.74  ps=66.32
+XNref1  vn     vn     vss    vss  sky130_fd_pr__nfet_01v8  w=16    l=2     nf=2
++       ad=2.32   as=4.64   pd=16.58  ps=33.16
+* W/L of 8, the low-gain pair's current per square, so that Gm_LG follows
+* this device's gm and 1/R. 32 um2 for a 2 mV offset; at the pair's own
+* 0.15 um length it would be 0.2 um2.
+XNref2  vp     vn     rs     vss  sky130_fd_pr__nfet_01v8  w=1280  l=1     nf=128
++       ad=185.6  as=188.5  pd=1317.12ps=1337.7
+* About 160 to XNref1 in W/L and in weak inversion, so I R is n VT ln K,
+* 130 mV or more at ss_cold, and a mirror error inside the loop reaches the
+* current divided by about ln K. L of 1 um halves its area against 2 um.
+XRref   rs     vss    vss         sky130_fd_pr__res_high_po  w=1.41  l=70
+* 10 uA in each branch at tt. The shunt's unit width, for matching and so
+* that the low-gain load and Gm_LG share the resistor's corner.
 
 * Stop
 XPstop1 vp     pdb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1
@@ -65,10 +71,10 @@ XNstop1 vn     pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 XPpull  start  pdi    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=10    nf=1
 +       ad=0.122  as=0.122  pd=1.42   ps=1.42
 * Long L keeps the pull-up below 1 uA while the reference runs
-XNsense start  vn     vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=1
-+       ad=1.16   as=1.16   pd=8.58   ps=8.58
-* Four times the pull-up's worst current at 1.98 V and -40 C, so the kick
-* stays off and adds nothing to the reference
+XNsense start  vn     vss    vss  sky130_fd_pr__nfet_01v8  w=8     l=1     nf=1
++       ad=2.32   as=2.32   pd=16.58  ps=16.58
+* XNref1's W/L, so it sinks four times the pull-up's worst current at
+* 1.98 V and -40 C and the kick stays off
 XNhold  start  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
 +       ad=0.122  as=0.122  pd=1.42   ps=1.42
 XNkick  vp     start  vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5   nf=1
@@ -79,8 +85,8 @@ XNkick  vp     start  vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5   nf=1
 * ------------------------------------------------------------------------------
 * Trim
 * ------------------------------------------------------------------------------
-XPcopy  vnt    vp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2
-+       ad=1.16   as=2.32   pd=8.58   ps=17.16
+XPcopy  vnt    vp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=48    l=3     nf=6
++       ad=6.96   as=9.28   pd=49.74  ps=66.32
 XNtrim  vnt    vnt    vss    vss  sky130_fd_pr__nfet_01v8  w=40    l=2     nf=20
 +       ad=5.8    as=6.38   pd=45.8   ps=50.38
 * 20 fingers, so one finger of the DAC is 5 % of nominal
@@ -105,24 +111,26 @@ XNbit2  dbit2  vnt    vss    vss  sky130_fd_pr__nfet_01v8  w=8     l=2     nf=4
 XSbit2  vpt    trim2  dbit2  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* Trimmed PMOS gate, 5 uA a finger at code 4
-XPdist  vpt    vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2
-+       ad=1.16   as=2.32   pd=8.58   ps=17.16
+* Trimmed PMOS gate, 2.5 uA a finger at code 4. Every device on vpt runs at
+* W/L of 16 for each 10 uA with L of 2 um, so each mirror matches to about
+* 1 % by area. A lower gm/I would take XPrep out of saturation at ss_hot.
+XPdist  vpt    vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=2     nf=4
++       ad=4.64   as=6.96   pd=33.16  ps=49.74
 XPstop2 vpt    pdb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * High-gain master
 * ------------------------------------------------------------------------------
-XPhg    hgsrc  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.5   nf=8
-+       ad=4.64   as=5.8    pd=34.32  ps=42.9
+XPhg    hgsrc  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=128   l=2     nf=16
++       ad=18.56  as=20.88  pd=132.64 ps=149.22
 XPhgsw  bn_hg  hgoff  hgsrc  vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
-XPbase  basesrc vpt   vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.5   nf=8
-+       ad=4.64   as=5.8    pd=34.32  ps=42.9
+XPbase  basesrc vpt   vdd    vdd  sky130_fd_pr__pfet_01v8  w=128   l=2     nf=16
++       ad=18.56  as=20.88  pd=132.64 ps=149.22
 XPbasesw bn_hg pdi    basesrc vdd sky130_fd_pr__pfet_01v8  w=4     l=0.15  nf=1
 +       ad=1.16   as=1.16   pd=8.58   ps=8.58
-* 16 fingers in all set the HG unit current (80 uA at tt). The base half
+* 32 fingers in all set the HG unit current (80 uA at tt). The base half
 * stays on in low gain, so the sinks keep half of the high-gain current.
 XNhgc   bn_hg  ncas   hgmid  vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=2
 +       ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -135,9 +143,9 @@ XNhgoff bn_hg  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * Low-gain master
 * ------------------------------------------------------------------------------
-XPlg    bn_lg  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=48    l=0.5   nf=12
-+       ad=6.96   as=8.12   pd=51.48  ps=60.06
-* 12 fingers set the LG unit current (60 uA a side at tt). It runs in both
+XPlg    bn_lg  vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=192   l=2     nf=24
++       ad=27.84  as=30.16  pd=198.96 ps=215.54
+* 24 fingers set the LG unit current (60 uA a side at tt). It runs in both
 * modes; in low gain it adds to the base half of the HG master, so the pair
 * keeps about 660 uA a side, half of high gain, and stays in moderate inversion.
 XNlgc   bn_lg  ncas   lgmid  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1
@@ -150,28 +158,29 @@ XNlgoff bn_lg  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-XPcas   ncas   vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2
-+       ad=1.16   as=2.32   pd=8.58   ps=17.16
+XPcas   ncas   vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=2     nf=4
++       ad=4.64   as=6.96   pd=33.16  ps=49.74
 XNcas   ncas   ncas   shift  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 * Quarter of the sink cascode at a quarter of the unit current
-XRcas   shift  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=41
-* I R holds the bottom device's drain 0.05 to 0.09 V above its Vdsat
+XRcas   shift  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=38
+* I R splits the headroom at ss_hot 1.62 V, 36 mV above Vdsat for the bottom
+* device and 6 mV for the cascode
 XNcasoff ncas  pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * VG replica
 * ------------------------------------------------------------------------------
-XPrep   vg     vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.5   nf=8
-+       ad=4.64   as=5.8    pd=34.32  ps=42.9
+XPrep   vg     vpt    vdd    vdd  sky130_fd_pr__pfet_01v8  w=128   l=2     nf=16
++       ad=18.56  as=20.88  pd=132.64 ps=149.22
 * One unit current, so the replica follows trim and corner with the sinks
 XNrep   vg     vg     vsrep  vss  sky130_fd_pr__nfet_01v8  w=2.67  l=0.15  nf=1
 +       ad=0.774  as=0.774  pd=5.92   ps=5.92
 * One unit's share of the pair (80 um over 30 units), so the density matches
-XRrep   vsrep  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=12.8
-* Puts the replica source at 0.55 V at tt, the highest that leaves XPrep
-* saturated at ss_hot
+XRrep   vsrep  vss    vss         sky130_fd_pr__res_high_po  w=0.35  l=11.8
+* Puts the replica source at 0.53 V at tt and 0.55 V at ss_hot, where XPrep
+* keeps 44 mV to triode
 XNvgoff vg     pdi    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
