@@ -2,7 +2,7 @@
 # ophrys_core.tcl  Layout of the ophrys-tank LNA core
 # ==============================================================================
 # Run by make layout from an empty folder, which receives the generated
-# device cells and ophrys_core.gds.
+# device cells, ophrys_core.gds and its abstract ophrys_core.lef.
 
 # ==============================================================================
 # Blocks
@@ -263,6 +263,48 @@ proc draw {} {
 }
 
 # ==============================================================================
+# Abstract
+# ==============================================================================
+
+namespace eval core {
+
+# Directions and uses of the pins, for the LEF; a pin not in pin_uses is a signal
+variable pin_classes {
+    inp input inn input outp output outn output hg input pd input
+    code3 input code2 input code1 input code0 input
+    trim2 input trim1 input trim0 input vdd inout vss inout
+}
+variable pin_uses {
+    vdd power vss ground
+}
+
+# Implant that the GDS grows round the substrate ring's taps, beyond the cell's
+# drawn edge (psdm enclosure of tap)
+variable implant_margin 0.125
+
+# Pins' directions and uses, and an outline as large as the GDS, set after the
+# GDS is written
+proc abstract {} {
+    variable pin_classes; variable pin_uses; variable implant_margin
+    dict for {net class} $pin_classes {
+        port $net class $class
+        if {[dict exists $pin_uses $net]} {
+            port $net use [dict get $pin_uses $net]
+        } else {
+            port $net use signal
+        }
+    }
+    select top cell
+    box grow c ${implant_margin}um
+    set outline {}
+    foreach value [box values] {
+        lappend outline [format %.3fum [expr {$value * [cif scale out]}]]
+    }
+    property FIXED_BBOX $outline
+}
+}
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
@@ -270,8 +312,10 @@ if {[catch {
     core::draw
     select top cell
     gds write ophrys_core.gds
+    core::abstract
+    lef write ophrys_core
 } problem]} {
     puts stderr "ophrys_core.tcl: $problem"
-    file delete -force ophrys_core.gds
+    file delete -force ophrys_core.gds ophrys_core.lef
 }
 quit -noprompt

@@ -84,7 +84,7 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 
 `make check` runs the tests, draws the layout, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is the command that CI runs.
 
-`make layout` writes `build/layout/ophrys_core.gds`, and `make layout-png` draws `doc/layout.png` from it. Outside CI, `make crossings` runs the crossings, `make records` runs the model's long records over supply, temperature and bank mismatch and writes their tables into `doc/`, `make low-gain` runs IIP3 in low gain, and `make plots` draws the datasheet's curves from the data of the last `make check`.
+`make layout` writes `build/layout/ophrys_core.gds` and its LEF abstract `build/layout/ophrys_core.lef` (pins with their directions, the rest of the metal as obstruction, the outline as large as the GDS), which `signoff/ophrys_core.toml` judges, and `make layout-png` draws `doc/layout.png` from it. Outside CI, `make crossings` runs the crossings, `make records` runs the model's long records over supply, temperature and bank mismatch and writes their tables into `doc/`, `make low-gain` runs IIP3 in low gain, and `make plots` draws the datasheet's curves from the data of the last `make check`.
 
 ## 6 Layout of the repository
 
