@@ -35,11 +35,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/ophrys_core.gds build/layout/ophrys_core.lef
 
-# One Magic session draws the core and writes both its GDS and its LEF abstract,
-# so the rule fails unless both files were written.
-build/layout/ophrys_core.lef: build/layout/ophrys_core.gds
-
-build/layout/ophrys_core.gds: $(wildcard layout/*.tcl)
+# One Magic session draws the core and writes both its GDS and its LEF abstract
+# (a grouped target: either one missing runs it), and fails unless both were written.
+build/layout/ophrys_core.gds build/layout/ophrys_core.lef &: $(wildcard layout/*.tcl)
 	rm -rf build/layout/work && mkdir -p build/layout/work
 	rm -f build/layout/ophrys_core.gds build/layout/ophrys_core.lef
 	cd build/layout/work && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -47,7 +45,7 @@ build/layout/ophrys_core.gds: $(wildcard layout/*.tcl)
 	test -s build/layout/work/ophrys_core.gds || { tail -20 build/layout/work/magic.log; exit 1; }
 	test -s build/layout/work/ophrys_core.lef || { tail -20 build/layout/work/magic.log; exit 1; }
 	mv build/layout/work/ophrys_core.lef build/layout/ophrys_core.lef
-	mv build/layout/work/ophrys_core.gds $@
+	mv build/layout/work/ophrys_core.gds build/layout/ophrys_core.gds
 
 layout-png: build/layout/ophrys_core.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout.png
