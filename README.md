@@ -90,7 +90,7 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block, the core `ophrys_core` and the macro `ophrys_tank` |
+| cells | one SPICE subcircuit a block, the core `ophrys_core` and the macro `ophrys_tank`, and the core's pins as a Verilog module for the chip's top netlist |
 | layout | the Magic scripts of the core, one a block with shared helpers and a top file, the script that draws its picture and the block XOR |
 | crossings | the configuration of the crossings |
 | benches | the ngspice decks and their shared surroundings |
