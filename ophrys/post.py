@@ -273,15 +273,25 @@ def least_mu(frequencies, mu, low, high, name):
     return {name: mu[index], f"{name}_at_ghz": frequencies[index] / 1e9}
 
 
+def load_twoport(path):
+    """Frequencies and 2x2 complex matrices of a file in the Y_COLUMNS order.
+
+    The columns are taken by position (load_table), so the same reader takes
+    a file of Z parameters in that order.
+    """
+    table = load_table(path, Y_COLUMNS)
+    matrices = np.empty((len(table["frequency"]), 2, 2), dtype=complex)
+    for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        name = f"y{row + 1}{column + 1}"
+        matrices[:, row, column] = table[f"re_{name}"] + 1j * table[f"im_{name}"]
+    return table["frequency"], matrices
+
+
 def measure_mu(paths, z0, split_hz=None):
     """Least mu over every file, or below and above split_hz (both hold it)."""
     frequencies, worst = [], []
     for path in paths:
-        table = load_table(path, Y_COLUMNS)
-        y = np.empty((len(table["frequency"]), 2, 2), dtype=complex)
-        for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)):
-            name = f"y{row + 1}{column + 1}"
-            y[:, row, column] = table[f"re_{name}"] + 1j * table[f"im_{name}"]
+        frequency, y = load_twoport(path)
         s = skrf.network.y2s(y, z0=z0)
 
         # a lossless matched isolator divides by zero
@@ -290,7 +300,7 @@ def measure_mu(paths, z0, split_hz=None):
         least = np.minimum(mu, mu_prime)
         if np.any(np.isnan(least)):
             raise PostError(f"{path}: mu is undefined in some rows")
-        frequencies.append(table["frequency"])
+        frequencies.append(frequency)
         worst.append(least)
 
     frequencies = np.concatenate(frequencies)
