@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all deps typical layout layout-png tune-crossings crossings records low-gain plots check test signoff lock clean
+.PHONY: all deps typical layout layout-png views tune-crossings crossings records low-gain plots check test signoff lock clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -49,6 +49,21 @@ build/layout/ophrys_core.gds build/layout/ophrys_core.lef &: $(wildcard layout/*
 
 layout-png: build/layout/ophrys_core.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout.png
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+VIEW_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+# Touchstone files of the extracted macro, both gain modes at the trimmed code,
+# from the stability bench's two-ports. The bench's status is not the views': a
+# missed mu row leaves true data, so the converter judges the run by its files
+# and fails when a corner's file or code is missing.
+views: deps layout
+	rm -rf build/views && mkdir -p build/views
+	signoff sim signoff/ophrys_tank.toml stability --corner $(VIEW_CORNERS) --samples 0 -j 3 \
+	  --out build/views/runs 2>&1 | tee build/views/runs.log
+	python3 -m ophrys.views runs build/views/runs/spec/stability build/views --corners $(VIEW_CORNERS)
 
 # ------------------------------------------------------------------------------
 # Checks
