@@ -68,7 +68,7 @@ def parameter_kind(path):
 
 
 def read_twoport(path, low_hz=LOW_HZ, high_hz=HIGH_HZ):
-    """Frequencies and Y or Z matrices of a bench file, kept from low_hz to high_hz."""
+    """Frequencies and Y or Z matrices of a bench file, kept from low_hz up to high_hz."""
     kind = parameter_kind(path)
     try:
         frequency, matrices = post.load_twoport(path)
@@ -81,7 +81,10 @@ def read_twoport(path, low_hz=LOW_HZ, high_hz=HIGH_HZ):
     if frequency[0] > low_hz * (1 + slack) or frequency[-1] < high_hz * (1 - slack):
         raise ViewError(f"{path}: {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
                         f"does not cover {low_hz / 1e9:g} to {high_hz / 1e9:g} GHz")
-    inside = (frequency >= low_hz * (1 - slack)) & (frequency <= high_hz * (1 + slack))
+    # The grid's first point at or above high_hz closes the band, because a
+    # logarithmic sweep seldom lands on it exactly
+    last = np.searchsorted(frequency, high_hz * (1 - slack))
+    inside = (frequency >= low_hz * (1 - slack)) & (np.arange(len(frequency)) <= last)
     return kind, frequency[inside], matrices[inside]
 
 

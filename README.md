@@ -86,7 +86,7 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 
 `make layout` writes `build/layout/ophrys_core.gds` and its LEF abstract `build/layout/ophrys_core.lef` (pins with their directions, the rest of the metal as obstruction, the outline as large as the GDS), which `signoff/ophrys_core.toml` judges, and `make layout-png` draws `doc/layout.png` from it. Outside CI, `make crossings` runs the crossings, `make records` runs the model's long records over supply, temperature and bank mismatch and writes their tables into `doc/`, `make low-gain` runs IIP3 in low gain, and `make plots` draws the datasheet's curves from the data of the last `make check`.
 
-`make views` runs the `stability` bench on the extracted macro at the four corners and writes Touchstone files of its differential two-port, port 1 from inp to inn and port 2 from outp to outn, with the mixer load on the outputs, referred to 100 Ohm from 0.1 to 10 GHz: `build/views/ophrys_tank_MODE_CORNER.s2p`, in high gain (`hg`) and in low gain (`lg`) at the code that the bench trims in high gain, at tt, ss_hot, ss_cold and ff_cold. `ophrys/views.py` converts the bench's Y parameters with scikit-rf and states the corner, the mode and the code in each file's comment lines; the target fails when a corner's file or code is missing. The 100 Ohm reference at the outputs is far below the mixer's input, so S21 is not the gain into the mixer (about 0.2 dB at tt against 19 dB). The bench's frequency grid, 50 points a decade, puts the last point under 10 GHz at 9.57 GHz. It takes about 45 s once the layout is drawn.
+`make views` runs the `stability` bench on the extracted macro at the four corners and writes Touchstone files of its differential two-port, port 1 from inp to inn and port 2 from outp to outn, with the mixer load on the outputs, referred to 100 Ohm from 0.1 to 10 GHz: `build/views/ophrys_tank_MODE_CORNER.s2p`, in high gain (`hg`) and in low gain (`lg`) at the code that the bench trims in high gain, at tt, ss_hot, ss_cold and ff_cold. `ophrys/views.py` converts the bench's Y parameters with scikit-rf and states the corner, the mode and the code in each file's comment lines; the target fails when a corner's file or code is missing. The 100 Ohm reference at the outputs is far below the mixer's input, so S21 is not the gain into the mixer (about 0.2 dB at tt against 19 dB). The bench's frequency grid has 50 points a decade, so each file ends at the grid's first point at or above 10 GHz (10.02 GHz) and has only two points in the band's neighbourhood (2.40 and 2.52 GHz). It takes about 45 s once the layout is drawn.
 
 ## 6 Layout of the repository
 
