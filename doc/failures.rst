@@ -68,6 +68,9 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - The first drawn shunt, with units of 0.51 um, put the low-gain gain at -1.68 dB at tt and -2.76 dB at ss_cold on the extracted core, 1 dB under the centre of the window.
      - The halves, 14 units of 0.51 um in parallel, came out lower in resistance than the centre of the window needs; the share of the heads in a short unit's resistance was not known before the extraction.
      - Units of 0.7 um: -1.24 dB at tt and -2.35 dB at ss_cold, extracted (run D).
+   * - The sink current varied 16.6 % (standard deviation over the mean, 20 fixed-seed mismatch samples, ``bias`` bench on the schematic at ss_cold), and the low-gain gain read -4.05 dB in one of ten samples at ss_cold on the extracted core.
+     - The constant-gm reference ran at K = 4 with an I R drop of only 57 mV at ss_cold, so the offset of its pair moved the current by about 2 dV / (I R), an error of its own PMOS mirror reached the current doubled inside the loop, and the 0.5 um mirrors after it added about 4.5 % each.
+     - A reference at K of about 160, its large device (1280/1 um, 128 fingers) in weak inversion and its small device (16/2 um) at the low-gain pair's current per square, so I R is n VT ln K (134 mV at ss_cold, 166 mV at tt) and a mirror error inside the loop is divided by about ln K. Every mirror after it has L of 2 or 3 um and about 1 % of mismatch by area at the old current density, which keeps XPrep 44 mV from triode at ss_hot (37 mV before). The ``bias`` bench then reads 1.94 % (ss_hot) to 2.71 % (ss_cold) over 20 samples. The split at ss_cold, from the same samples, is 2.14 % in the reference, 1.07 % in the copy, 1.02 % in the trim DAC, 1.15 % from the distribution to the base master and 0.92 % from the master to the sink. Three sizes were tried first with scratch decks on the schematic, not kept: K = 100 at L of 2 um needed 3200 um2 of reference device and put 28 pF on vp; a small device of 8/1 um left 3.77 % in the reference alone; a large device of 800/1 um gave only 120 mV of I R at ss_cold. A 0.35 um wide reference resistor gave 2.77 % and no gain, so the shunt unit's width of 1.41 um was kept.
 
 2 Bench failures
 ================
