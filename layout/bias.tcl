@@ -24,17 +24,17 @@ variable devices {
     XPnor2    p     0.84   0.15   1   1      lgon   pd     normid
     XNnor1    n     0.42   0.15   1   1      lgon   hg     vss
     XNnor2    n     0.42   0.15   1   1      lgon   pd     vss
-    XPref1    p     8      0.5    2   2      vp     vp     vdd
-    XPref2    p     8      0.5    2   2      vn     vp     vdd
-    XNref1    n     4      1      1   1      vn     vn     vss
-    XNref2    n     16     1      4   4      vp     vn     rs
+    XPref1    p     48     3      6   6      vp     vp     vdd
+    XPref2    p     48     3      6   6      vn     vp     vdd
+    XNref1    n     16     2      2   2      vn     vn     vss
+    XNref2    n     1280   1      128 128    vp     vn     rs
     XPstop1   p     1      0.15   1   1      vp     pdb    vdd
     XNstop1   n     1      0.15   1   1      vn     pdi    vss
     XPpull    p     0.42   10     1   1      start  pdi    vdd
-    XNsense   n     4      1      1   1      start  vn     vss
+    XNsense   n     8      1      1   1      start  vn     vss
     XNhold    n     0.42   0.15   1   1      start  pdi    vss
     XNkick    n     1      0.5    1   1      vp     start  vss
-    XPcopy    p     8      0.5    2   2      vnt    vp     vdd
+    XPcopy    p     48     3      6   6      vnt    vp     vdd
     XNtrim    n     40     2      20  20     vnt    vnt    vss
     XNstop2   n     1      0.15   1   1      vnt    pdi    vss
     XNfix     n     32     2      16  16     dfix   vnt    vss
@@ -45,23 +45,23 @@ variable devices {
     XSbit1    n     1      0.15   1   1      vpt    trim1  dbit1
     XNbit2    n     8      2      4   4      dbit2  vnt    vss
     XSbit2    n     1      0.15   1   1      vpt    trim2  dbit2
-    XPdist    p     8      0.5    2   2      vpt    vpt    vdd
+    XPdist    p     32     2      4   4      vpt    vpt    vdd
     XPstop2   p     1      0.15   1   1      vpt    pdb    vdd
-    XPhg      p     32     0.5    8   8      hgsrc  vpt    vdd
+    XPhg      p     128    2      16  16     hgsrc  vpt    vdd
     XPhgsw    p     4      0.15   1   1      bn_hg  hgoff  hgsrc
-    XPbase    p     32     0.5    8   8      basesrc vpt   vdd
+    XPbase    p     128    2      16  16     basesrc vpt   vdd
     XPbasesw  p     4      0.15   1   1      bn_hg  pdi    basesrc
     XNhgc     n     8      0.15   2   2      bn_hg  ncas   hgmid
     XNhgb     n     4      1      1   1      hgmid  bn_hg  vss
     XNhgoff   n     1      0.15   1   1      bn_hg  pdi    vss
-    XPlg      p     48     0.5    12  12     bn_lg  vpt    vdd
+    XPlg      p     192    2      24  24     bn_lg  vpt    vdd
     XNlgc     n     4      0.15   1   1      bn_lg  ncas   lgmid
     XNlgb     n     4      1      1   1      lgmid  bn_lg  vss
     XNlgoff   n     1      0.15   1   1      bn_lg  pdi    vss
-    XPcas     p     8      0.5    2   2      ncas   vpt    vdd
+    XPcas     p     32     2      4   4      ncas   vpt    vdd
     XNcas     n     1      0.15   1   1      ncas   ncas   shift
     XNcasoff  n     1      0.15   1   1      ncas   pdi    vss
-    XPrep     p     32     0.5    8   8      vg     vpt    vdd
+    XPrep     p     128    2      16  16     vg     vpt    vdd
     XNrep     n     2.67   0.15   1   1      vg     vg     vsrep
     XNvgoff   n     1      0.15   1   1      vg     pdi    vss
     XPsrc     p     1      2      1   1      vx     vpt    vdd
@@ -70,12 +70,13 @@ variable devices {
     XNvxoff   n     1      0.15   1   1      vx     pdi    vss
 }
 
-# Resistors are res_high_po w=0.35, drawn as equal segments in series.
-#   name      l      segments  first  second
+# Resistors are res_high_po of the generator's widths, drawn as equal
+# segments in series.
+#   name      w      l      segments  first  second
 variable resistors {
-    XRref     6.15   1         rs     vss
-    XRrep     12.8   2         vsrep  vss
-    XRcas     41     8         shift  vss
+    XRref     1.41   70     10        rs     vss
+    XRrep     0.35   11.8   2         vsrep  vss
+    XRcas     0.35   38     8         shift  vss
 }
 
 # ------------------------------------------------------------------------------
@@ -84,25 +85,38 @@ variable resistors {
 
 # Rows from the top down. A unit is "device fingers", "~device fingers" for a
 # dummy tied to the rail, "res name", or "gap width tag" for a clear column.
-# The dir column is -1 where the channel lies below the row.
+# The dir column is -1 where the channel lies below the row. A row facing up
+# sits on the rail of the row under it.
 #   name    dir  rail  channel  units
 variable rows {
     pmos    -1   vdd   upper {
         {XPinv1 1} {XPinv2 1} {XPnand1 1} {XPnand2 1} {XPnor1 1} {XPnor2 1}
         {XPstop1 1} {XPstop2 1} {XPhgsw 1} {XPbasesw 1} {XPsrc 1} {XPpull 1}
-        {~XPref1 1} {XPref1 1} {XPref2 1} {XPcopy 1}
-        {XPcopy 1} {XPref2 1} {XPref1 1} {~XPref1 1}
-        {gap 13.8 top}
-        {~XPhg 1} {XPhg 2} {XPrep 2} {XPlg 2} {XPbase 2} {XPhg 2} {XPrep 2}
-        {XPlg 2} {XPbase 2} {XPlg 1} {XPdist 2} {XPlg 2} {XPcas 2} {XPlg 1}
-        {XPbase 2} {XPlg 2}
-        {XPrep 2} {XPhg 2} {XPbase 2} {XPlg 2} {XPrep 2} {XPhg 2} {~XPhg 1}
+        {~XPref1 1} {XPref1 3} {XPref2 3} {XPcopy 3}
+        {XPcopy 3} {XPref2 3} {XPref1 3} {~XPref1 1}
+        {gap 12.4 top}
+    }
+    mirrorup 1   vdd   mirrorup {
+        {~XPhg 1} {XPhg 4} {XPrep 4} {XPlg 6} {XPbase 4}
+        {XPdist 1} {XPcas 2} {XPdist 1}
+        {XPbase 4} {XPlg 6} {XPrep 4} {XPhg 4} {~XPhg 1}
+    }
+    mirrorlow -1 vdd   mirrorlow {
+        {~XPhg 1} {XPhg 4} {XPbase 4} {XPlg 6} {XPrep 4}
+        {XPcas 1} {XPdist 2} {XPcas 1}
+        {XPrep 4} {XPlg 6} {XPbase 4} {XPhg 4} {~XPhg 1}
+    }
+    refup   1    vss   refup {
+        {~XNref2 1} {XNref2 32} {XNref1 1} {XNref2 32} {~XNref2 1}
+        {XNstop1 1} {XNhold 1} {XNsense 1} {XNkick 1}
+    }
+    reflow  -1   vss   reflow {
+        {~XNref2 1} {XNref2 32} {XNref1 1} {XNref2 32} {~XNref2 1}
     }
     nmos    1    vss   lower {
-        {XNinv1 1} {XNinv2 1} {XNnand1 1} {XNnand2 1} {XNstop1 1}
-        {XNhold 1} {XNsense 1} {XNkick 1} {res XRref}
-        {~XNref2 1} {XNref2 2} {XNref1 1} {XNref2 2} {~XNref2 1}
+        {XNinv1 1} {XNinv2 1} {XNnand1 1} {XNnand2 1}
         {XNhgoff 1} {XNhgc 1} {XNhgc 1} {XNhgb 1} {XNlgb 1} {XNlgc 1} {XNlgoff 1}
+        {res XRref}
         {XNcasoff 1} {XNcas 1} {res XRcas}
         {XNvgoff 1} {XNrep 1} {res XRrep}
         {XNsrc 1} {XNsrc 1} {XNsrc 1} {XNsrc 1} {XNsrc 1} {XNclamp 1} {XNvxoff 1}
@@ -123,7 +137,7 @@ variable rows {
 }
 
 # Channels from the top down, each holding one track per net
-variable channels {upper lower dacup daclow}
+variable channels {upper mirrorup mirrorlow refup reflow lower dacup daclow}
 
 # Ports on the top and bottom edges, placed in the gaps of the same tag
 variable top_ports    {vg bn_hg bn_lg ncas lgon}
@@ -135,16 +149,16 @@ variable bottom_ports {pd hg trim2 trim1 trim0}
 
 variable unit_gap     0.6     ;# diffusion to diffusion within a row
 variable res_margin   0.5     ;# extra room on each side of a resistor
-variable res_pitch    0.83
+variable res_space    0.48    ;# poly to poly between segments
 variable res_head     2.16
 variable track_pitch  0.7
 variable track_width  0.34
 variable port_width   2.0
-variable port_pitch   2.6
+variable port_pitch   2.4
 variable rail_height  0.7
 variable strap_width  4.0
 variable strap_gap    0.6
-variable column_pitch 0.8
+variable column_pitch 0.45
 
 # ------------------------------------------------------------------------------
 # Painting helpers
@@ -194,8 +208,8 @@ proc load_tables {} {
     foreach {name type w l nf drawn drain gate source} $devices {
         set device($name) [list $type $w $l $nf $drawn $drain $gate $source]
     }
-    foreach {name l segments first second} $resistors {
-        set resistor($name) [list $l $segments $first $second]
+    foreach {name w l segments first second} $resistors {
+        set resistor($name) [list $w $l $segments $first $second]
     }
 
     # Every device must be drawn once with its own finger count
@@ -240,12 +254,12 @@ proc unit_nets {name fingers rail} {
 }
 
 proc unit_half_width {unit} {
-    variable res_pitch
+    variable res_space
     variable res_margin
     variable resistor
     if {[lindex $unit 0] eq "res"} {
-        set segments [lindex $resistor([lindex $unit 1]) 1]
-        return [expr {(($segments - 1) * $res_pitch + 0.35) / 2.0 + $res_margin}]
+        lassign $resistor([lindex $unit 1]) w l segments
+        return [expr {(($segments - 1) * ($w + $res_space) + $w) / 2.0 + $res_margin}]
     }
     lassign [unit_size [lindex $unit 0]] type w l
     return [expr {[lindex $unit 1] * ($l + 0.29) / 2.0 + 0.145}]
@@ -256,7 +270,7 @@ proc unit_depth {unit} {
     variable resistor
     variable res_head
     if {[lindex $unit 0] eq "res"} {
-        lassign $resistor([lindex $unit 1]) l segments
+        lassign $resistor([lindex $unit 1]) w l segments
         return [expr {double($l) / $segments + 2 * $res_head - 0.16}]
     }
     lassign [unit_size [lindex $unit 0]] type w l
@@ -302,7 +316,7 @@ proc channel_nets {} {
             switch -- [lindex $unit 0] {
                 gap { continue }
                 res {
-                    lassign $resistor([lindex $unit 1]) l segments first second
+                    lassign $resistor([lindex $unit 1]) w l segments first second
                     set used [list $first]
                     if {$segments % 2 == 0} {
                         lappend used $second
@@ -344,6 +358,7 @@ proc channel_nets {} {
 # One MOS unit. yc is the diffusion edge facing the channel and side points
 # from the channel into the row. Returns drops as {net x y}.
 proc draw_mos {index unit centre yc side rail rail_y chain_left chain_right left_gap right_gap} {
+    variable taps
     lassign $unit name fingers
     lassign [unit_size $name] type w l
     if {$fingers > 1 && $l < 0.5} {
@@ -390,6 +405,7 @@ proc draw_mos {index unit centre yc side rail rail_y chain_left chain_right left
             via1 $x $y
             wire2 $x $y $rail_y
             via1 $x $rail_y
+            lappend taps [list $rail_y $x]
         } else {
             set y [expr {$yc + $side * 0.16}]
             via1 $x $y
@@ -415,19 +431,21 @@ proc draw_mos {index unit centre yc side rail rail_y chain_left chain_right left
 # One resistor as segments in series, joined alternately at the far and the
 # channel-side heads
 proc draw_resistor {index name centre yc side rail rail_y} {
+    variable taps
     variable resistor
-    variable res_pitch
+    variable res_space
     variable res_head
-    lassign $resistor($name) l segments first second
+    lassign $resistor($name) w l segments first second
     set length [snap [expr {double($l) / $segments}]]
     set depth [expr {$length + 2 * $res_head - 0.16}]
     set cy [expr {$yc + $side * $depth / 2.0}]
-    place bias_${name}_$index sky130_fd_pr__res_high_po_0p35 $centre $cy \
-        l $length nx $segments guard 0
+    set model sky130_fd_pr__res_high_po_[string map {. p} $w]
+    place bias_${name}_$index $model $centre $cy l $length nx $segments guard 0
 
+    set pitch [expr {$w + $res_space}]
     set xs {}
     for {set k 0} {$k < $segments} {incr k} {
-        lappend xs [expr {$centre + ($k - ($segments - 1) / 2.0) * $res_pitch}]
+        lappend xs [expr {$centre + ($k - ($segments - 1) / 2.0) * $pitch}]
     }
     set near_head [expr {$yc + $side * 1.4}]
     set far_head  [expr {$yc + $side * ($depth - 1.4)}]
@@ -448,6 +466,7 @@ proc draw_resistor {index name centre yc side rail rail_y} {
         via1 [lindex $xs end] $y
         wire2 [lindex $xs end] $y $rail_y
         via1 [lindex $xs end] $rail_y
+        lappend taps [list $rail_y [lindex $xs end]]
     } else {
         via1 [lindex $xs end] $y
         lappend drops [list $second [lindex $xs end] $y]
@@ -529,10 +548,9 @@ proc draw {} {
 
     # Rows and channels along y, from the bottom
     set y 0.4
-    set rail_y(daclow) $y
+    set below $y
     set y [expr {$y + $rail_height}]
     set stack [lreverse $rows]
-    set previous_side ""
     foreach {units channel rail dir row} $stack {
         set depth 0
         foreach item $placed($row) {
@@ -540,6 +558,11 @@ proc draw {} {
         }
         if {$dir == 1} {
             # Row above its rail, channel above the row
+            if {$below eq ""} {
+                error "bias: $row faces up with no rail under it"
+            }
+            set rail_y($row) $below
+            set below ""
             set yc($row) [snap [expr {$y + 0.6 + $depth}]]
             set y [expr {$yc($row) + 0.9}]
             set order $nets($channel)
@@ -556,14 +579,15 @@ proc draw {} {
             set yc($row) [snap [expr {$y - $track_pitch + 0.9}]]
             set y [expr {$yc($row) + $depth + 0.6}]
             set rail_y($row) [snap $y]
+            set below $rail_y($row)
             set y [expr {$y + $rail_height}]
         }
+        set rail_net($row) $rail
     }
-    # Rows facing up share the rail of the row above them
-    set rail_y(nmos) $rail_y(dacup)
     set height [snap [expr {$y + 0.3}]]
 
     # Devices
+    variable taps {}
     set drops {}
     set index 0
     foreach {row dir rail channel units} $rows {
@@ -609,6 +633,17 @@ proc draw {} {
         }
     }
 
+    # Rows on either side of a rail can land their taps a notch apart, so
+    # close taps are bridged on met2
+    set taps [lsort -real -index 0 [lsort -real -index 1 $taps]]
+    foreach previous [lrange $taps 0 end-1] next [lrange $taps 1 end] {
+        lassign $previous y1 x1
+        lassign $next y2 x2
+        if {$y1 == $y2 && $x2 - $x1 < 0.7} {
+            rect metal2 [expr {$x1 - 0.14}] [expr {$y1 - 0.16}] [expr {$x2 + 0.14}] [expr {$y1 + 0.16}]
+        }
+    }
+
     # Ports on the top and bottom edges
     set ports {}
     set x [expr {[lindex $gap_at(top) 0] + 0.3}]
@@ -630,6 +665,11 @@ proc draw {} {
         set x [expr {$x + $port_pitch}]
     }
 
+    # Rails, each shared by the rows on either side of it
+    foreach row [array names rail_y] {
+        dict set rails $rail_y($row) $rail_net($row)
+    }
+
     # Supply straps on both sides, vss outermost
     set inner [expr {$strap_width + $strap_gap}]
     set column(vss) [expr {$strap_width / 2.0}]
@@ -638,21 +678,27 @@ proc draw {} {
                             vss [expr {$width - $strap_width}]] {
         rect metal2 $left 0 [expr {$left + $strap_width}] $height
         lappend ports [list $net $left 0 [expr {$left + $strap_width}] $height]
-        foreach row [array names rail_y] {
-            if {($net eq "vdd") == ($row eq "pmos")} {
+        dict for {y rail} $rails {
+            if {$rail eq $net} {
                 for {set k 0} {$k < 4} {incr k} {
-                    via1 [expr {$left + 0.5 + $k * 1.0}] [expr {$rail_y($row) + $rail_height / 2.0}]
+                    via1 [expr {$left + 0.5 + $k * 1.0}] [expr {$y + $rail_height / 2.0}]
                 }
             }
         }
     }
-    foreach row {pmos dacup daclow} {
-        draw_rail [expr {$row eq "pmos" ? "vdd" : "vss"}] $rail_y($row) $width
+    dict for {y rail} $rails {
+        draw_rail $rail $y $width
     }
 
-    # Well over the PMOS row
-    set low [expr {$yc(pmos) - 0.7}]
-    rect nwell 0.1 $low [expr {$width - 0.1}] [expr {$rail_y(pmos) + $rail_height + 0.2}]
+    # One well over the PMOS rows and their rails
+    set well {}
+    foreach {row dir rail channel units} $rows {
+        if {$rail eq "vdd"} {
+            lappend well [expr {$yc($row) + $dir * 0.7}] \
+                [expr {$rail_y($row) - 0.2}] [expr {$rail_y($row) + $rail_height + 0.2}]
+        }
+    }
+    rect nwell 0.1 [tcl::mathfunc::min {*}$well] [expr {$width - 0.1}] [tcl::mathfunc::max {*}$well]
 
     # Drops, tracks and corridor columns
     set count [llength $drops]

@@ -36,8 +36,8 @@ variable pairsinks_centre 29.9
 variable shunt_centre     22.5
 variable banktank_centre  49.68
 
-variable bias_top         {vg {66.2 68.2} bn_hg {68.8 70.8} bn_lg {71.4 73.4} ncas {74.0 76.0} lgon {76.6 78.6}}
-variable bias_bottom      {pd {100.13 102.13} hg {102.73 104.73} trim2 {105.33 107.33} trim1 {107.93 109.93} trim0 {110.53 112.53}}
+variable bias_top         {vg {120.73 122.73} bn_hg {123.13 125.13} bn_lg {125.53 127.53} ncas {127.93 129.93} lgon {130.33 132.33}}
+variable bias_bottom      {pd {95.18 97.18} hg {97.58 99.58} trim2 {99.98 101.98} trim1 {102.38 104.38} trim0 {104.78 106.78}}
 variable bias_vss         {0 4}
 variable bias_vdd         {4.6 8.6}
 variable pairsinks_bottom {ncas {19.4 21.4} bn_hg {21.9 23.9} vss {24.4 28.4} vg {28.9 30.9} bn_lg {31.4 33.4}}
