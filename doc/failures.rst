@@ -126,6 +126,12 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - The first drawn shunt, with units of 0.5 um long, failed Magic's DRC with "xhrpoly resistor width < 0.35 (P+ poly.1a)".
      - The rule names the resistor body's drawn width; at that length the kit's generator drew the body layer narrower than the rule allows. Where inside the generator this comes from was not traced.
      - Longer units. 0.7 um, kept for the gain (section 1), is clean in Magic's and KLayout's DRC.
+   * - The first redraw of the bias block for the matched reference came out 151.1 um wide, over the 143 um the core allows it.
+     - Eight channels left 21 nets shared between channels, each on its own corridor column at 0.8 um pitch (16.8 um), and the top row held the PMOS logic, the reference group and the port gap (115 um).
+     - Columns at 0.45 um pitch (met2 0.28 um wide and 0.17 um apart, the via pads of neighbouring columns on different tracks), ports at 2.4 um pitch, the vpt mirror group in 13 units a row and XRref moved to the logic row. The block is 142.33 x 127.09 um.
+   * - The same redraw failed DRC with a met2 spacing of 0.07 um on the vss rail between the logic row and the upper DAC row.
+     - Each row drops its rail taps on its own, and a tap from the row above the rail landed beside one from the row below it.
+     - Taps on the same rail closer than 0.7 um are bridged on met2.
 
 4 Targets still missed
 ======================
