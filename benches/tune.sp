@@ -56,6 +56,21 @@ let bit2_ff = (c_code[4] - c_code[0]) * 1e15
 let bit3_ff = (c_code[8] - c_code[0]) * 1e15
 print bit0_ff bit1_ff bit2_ff bit3_ff
 
+* Departure of each bit from its binary weight, in %, against the
+* least-squares LSB of the four bits, lsb_ff = (bit0 + ... + bit3) / 15
+let lsb_ff = (bit0_ff + bit1_ff + bit2_ff + bit3_ff) / 15
+let bit0_error_pct = 100 * (bit0_ff / lsb_ff - 1)
+let bit1_error_pct = 100 * (bit1_ff / (2 * lsb_ff) - 1)
+let bit2_error_pct = 100 * (bit2_ff / (4 * lsb_ff) - 1)
+let bit3_error_pct = 100 * (bit3_ff / (8 * lsb_ff) - 1)
+let bit_errors = vector(4)
+let bit_errors[0] = abs(bit0_error_pct)
+let bit_errors[1] = abs(bit1_error_pct)
+let bit_errors[2] = abs(bit2_error_pct)
+let bit_errors[3] = abs(bit3_error_pct)
+let bit_error_max_pct = vecmax(bit_errors)
+print lsb_ff bit0_error_pct bit1_error_pct bit2_error_pct bit3_error_pct bit_error_max_pct
+
 * Tuning curve, with the code as its scale
 setplot new
 let code_index = vector(16)
