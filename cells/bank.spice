@@ -10,6 +10,18 @@ XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.4  l=3.4
 * 25 fF, with the coupling of its shielded track to the output, makes a
 * step of about 27 fF per side once the off switch is in series
 .ends
+.subckt bank_unit0 top bottom
+XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.48  l=3.48
+.ends
+.subckt bank_unit1 top bottom
+XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.43  l=3.43
+.ends
+.subckt bank_unit2 top bottom
+XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.42  l=3.42
+.ends
+* The units of bits 0 to 2 are a little larger than bank_unit, because
+* those bits carry more fixed parasitic per unit (switch edges, gate and
+* bias wiring) that does not add to their step.
 * Every unit has its top plate on the switch node, or on mid in the fixed
 * tank, in both halves. The met3 bottom plate and its substrate
 * capacitance then sit on the outputs, where they add to the fixed
@@ -108,14 +120,14 @@ XRr3  right3  hold3  vss  sky130_fd_pr__res_high_po  w=0.35  l=400
 * ------------------------------------------------------------------------------
 * Bit 2
 * ------------------------------------------------------------------------------
-Xu2p1  left2   outp  bank_unit
-Xu2p2  left2   outp  bank_unit
-Xu2p3  left2   outp  bank_unit
-Xu2p4  left2   outp  bank_unit
-Xu2n1  right2  outn  bank_unit
-Xu2n2  right2  outn  bank_unit
-Xu2n3  right2  outn  bank_unit
-Xu2n4  right2  outn  bank_unit
+Xu2p1  left2   outp  bank_unit2
+Xu2p2  left2   outp  bank_unit2
+Xu2p3  left2   outp  bank_unit2
+Xu2p4  left2   outp  bank_unit2
+Xu2n1  right2  outn  bank_unit2
+Xu2n2  right2  outn  bank_unit2
+Xu2n3  right2  outn  bank_unit2
+Xu2n4  right2  outn  bank_unit2
 
 XMs2_1  left2  gate2  right2  vss  sky130_fd_pr__nfet_01v8  w=7  l=0.15  nf=3
 +       ad=1.353  as=1.353  pd=10.493  ps=10.493
@@ -132,10 +144,10 @@ XRr2  right2  hold2  vss  sky130_fd_pr__res_high_po  w=0.35  l=200
 * ------------------------------------------------------------------------------
 * Bit 1
 * ------------------------------------------------------------------------------
-Xu1p1  left1   outp  bank_unit
-Xu1p2  left1   outp  bank_unit
-Xu1n1  right1  outn  bank_unit
-Xu1n2  right1  outn  bank_unit
+Xu1p1  left1   outp  bank_unit1
+Xu1p2  left1   outp  bank_unit1
+Xu1n1  right1  outn  bank_unit1
+Xu1n2  right1  outn  bank_unit1
 
 XMs1_1  left1  gate1  right1  vss  sky130_fd_pr__nfet_01v8  w=7  l=0.15  nf=3
 +       ad=1.353  as=1.353  pd=10.493  ps=10.493
@@ -148,8 +160,8 @@ XRr1  right1  hold1  vss  sky130_fd_pr__res_high_po  w=0.35  l=100
 * ------------------------------------------------------------------------------
 * Bit 0
 * ------------------------------------------------------------------------------
-Xu0p1  left0   outp  bank_unit
-Xu0n1  right0  outn  bank_unit
+Xu0p1  left0   outp  bank_unit0
+Xu0n1  right0  outn  bank_unit0
 
 XMs0_1  left0  gate0  right0  vss  sky130_fd_pr__nfet_01v8  w=7  l=0.15  nf=3
 +       ad=1.353  as=1.353  pd=10.493  ps=10.493

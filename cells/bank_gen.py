@@ -6,6 +6,10 @@ from pathlib import Path
 
 # Sizes
 P = dict(side=3.4, sw_w=7.0, sw_nf=3, res_l=50, nfix=21, drv_n=1.0, drv_p=2.0)
+# Unit side of each bit. The low bits carry more fixed parasitic per unit
+# (switch edges, gate and bias wiring), so their units are a little larger
+# to hold the binary weights. Keep bt(bit_side) in layout/banktank.tcl equal.
+BIT_SIDE = {0: 3.48, 1: 3.43, 2: 3.42, 3: P['side']}
 out = Path(__file__).parent
 
 RULE = '* ' + '=' * 78
@@ -58,7 +62,16 @@ b += ['.subckt bank_unit top bottom',
       '* %.0f fF, with the coupling of its shielded track to the output, makes a'
       % cunit,
       '* step of about 27 fF per side once the off switch is in series',
-      '.ends',
+      '.ends']
+for k in (0, 1, 2):
+    if BIT_SIDE[k] != side:
+        b += ['.subckt bank_unit%d top bottom' % k,
+              'XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=%s  l=%s'
+              % (fmt(BIT_SIDE[k]), fmt(BIT_SIDE[k])),
+              '.ends']
+b += ['* The units of bits 0 to 2 are a little larger than bank_unit, because',
+      '* those bits carry more fixed parasitic per unit (switch edges, gate and',
+      '* bias wiring) that does not add to their step.',
       '* Every unit has its top plate on the switch node, or on mid in the fixed',
       '* tank, in both halves. The met3 bottom plate and its substrate',
       '* capacitance then sit on the outputs, where they add to the fixed',
@@ -87,8 +100,9 @@ b += ['* Minimum inverters are enough because every load is static. hold is the'
 for k in (3, 2, 1, 0):
     n = 2 ** k
     section(b, 'Bit %d' % k)
-    rows = [['Xu%dp%d' % (k, i), 'left%d' % k, 'outp', 'bank_unit'] for i in range(1, n + 1)]
-    rows += [['Xu%dn%d' % (k, i), 'right%d' % k, 'outn', 'bank_unit'] for i in range(1, n + 1)]
+    unit = 'bank_unit' if BIT_SIDE[k] == side else 'bank_unit%d' % k
+    rows = [['Xu%dp%d' % (k, i), 'left%d' % k, 'outp', unit] for i in range(1, n + 1)]
+    rows += [['Xu%dn%d' % (k, i), 'right%d' % k, 'outn', unit] for i in range(1, n + 1)]
     b += table(rows)
     b.append('')
     rows = []

@@ -10,7 +10,10 @@
 # and the finished cell has its lower-left corner at the origin.
 
 # Capacitor array
-set bt(unit_side)            3.40     ;# 3.30 to 3.62, keep side in cells/bank_gen.py equal to it
+set bt(unit_side)            3.40     ;# 3.20 to 3.62, keep side in cells/bank_gen.py equal to it
+# Bits 0 to 2 have units of their own, a little larger, so that each bit's
+# step keeps its binary weight (keep bit_side in cells/bank_gen.py equal)
+set bt(bit_side)           {0 3.48  1 3.43  2 3.42  3 3.40}
 set bt(fixed_units)          21       ;# 10 to 25, keep nfix in cells/bank_gen.py equal to it
 set bt(pitch_x)              5.80
 set bt(pitch_y)              7.00
@@ -26,9 +29,9 @@ set bt(plan) {
     {d f f f f f d}
     {d f f f f f d}
     {d f f f f f d}
-    {d 3 3 1 3 3 d}
-    {d 2 2 0 2 2 d}
-    {d 3 3 1 3 3 d}
+    {d 3 3 3 1 3 d}
+    {d 2 2 2 0 2 d}
+    {d 3 3 3 1 3 d}
     {d d d d d d d}
 }
 
@@ -205,9 +208,24 @@ proc bt_unit_geometry {} {
     set bt(bar_left)    [expr {$u + 0.43}]
     set bt(bar_right)   [expr {$u + 0.91}]
     set bt(bar_half)    [expr {$u + 0.14}]
-    set bt(cell_left)   [expr {$u + 0.93}]
-    set bt(cell_right)  [expr {$u - 0.53}]
-    set bt(cell_half)   [expr {$u + 0.20}]
+}
+
+# Placement offsets of a unit cell of the given side. A larger unit is moved
+# away from its bar by the growth of its half side, so that every bar lies
+# on the same track and the bars drawn to the shields meet it without a
+# notch.
+proc bt_cell_offsets {side} {
+    global bt
+    set u [expr {$side / 2.0}]
+    set d [expr {$u - $bt(unit_side) / 2.0}]
+    return [list [expr {$u + 0.93 + $d}] [expr {$u - 0.53 - $d}] [expr {$u + 0.20}]]
+}
+
+# Side of the unit at a place of the plan: bank bits have their own
+proc bt_side_of {code} {
+    global bt
+    if {[string is digit $code]} {return [dict get $bt(bit_side) $code]}
+    return $bt(unit_side)
 }
 
 proc bt_column_x {column} {
@@ -296,17 +314,19 @@ proc bt_crossings {row channel} {
 # ------------------------------------------------------------------------------
 # Capacitor array, one half
 # ------------------------------------------------------------------------------
-proc bt_unit {x y} {
+proc bt_unit {x y side} {
     global bt
+    lassign [bt_cell_offsets $side] cell_left cell_right cell_half
     set at [bt_x $x]
     if {$bt(mirror)} {
-        set left [expr {$at - $bt(cell_right)}]
+        set left [expr {$at - $cell_right}]
     } else {
-        set left [expr {$at - $bt(cell_left)}]
+        set left [expr {$at - $cell_left}]
     }
-    set bottom [expr {$y - $bt(cell_half)}]
+    set bottom [expr {$y - $cell_half}]
     helpers::set_box $left $bottom $left $bottom
-    if {$bt(mirror)} {getcell $bt(unit_cell) h} else {getcell $bt(unit_cell)}
+    set cell $bt(unit_cell,$side)
+    if {$bt(mirror)} {getcell $cell h} else {getcell $cell}
 }
 
 proc bt_array_half {} {
@@ -316,7 +336,7 @@ proc bt_array_half {} {
     # Units
     for {set row 0} {$row <= 8} {incr row} {
         for {set column 0} {$column <= 6} {incr column} {
-            bt_unit [bt_column_x $column] [bt_row_y $row]
+            bt_unit [bt_column_x $column] [bt_row_y $row] [bt_side_of [bt_code $row $column]]
         }
     }
 
@@ -913,9 +933,13 @@ proc draw_banktank {} {
     set bt(resistor_width) [expr {4.14 + ($bt(segments) - 4) * $bt(segment_pitch)}]
     set bt(resistor_top) [expr {$bt(resistor_bottom) + $bt(segment_length) + 5.46}]
 
-    # Unit cell for getcell
-    set bt(unit_cell) [helpers::definition unit_probe sky130_fd_pr__cap_mim_m3_1 \
-        w $bt(unit_side) l $bt(unit_side)]
+    # Unit cells for getcell, one a side length
+    set i 0
+    foreach side [lsort -unique [concat $bt(unit_side) [dict values $bt(bit_side)]]] {
+        set bt(unit_cell,$side) [helpers::definition unit_probe$i sky130_fd_pr__cap_mim_m3_1 \
+            w $side l $side]
+        incr i
+    }
 
     # The feeds land on the resistor heads, so the resistors come first
     bt_resistors
