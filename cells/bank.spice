@@ -6,18 +6,18 @@
 * Unit capacitor
 * ------------------------------------------------------------------------------
 .subckt bank_unit top bottom
-XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.4  l=3.4
-* 25 fF, with the coupling of its shielded track to the output, makes a
-* step of about 27 fF per side once the off switch is in series
+XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.28  l=3.28
+* 24 fF, with the coupling of its shielded track to the output, makes a
+* step of about 25 fF per side once the off switch is in series
 .ends
 .subckt bank_unit0 top bottom
-XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.48  l=3.48
+XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.36  l=3.36
 .ends
 .subckt bank_unit1 top bottom
-XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.43  l=3.43
+XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.31  l=3.31
 .ends
 .subckt bank_unit2 top bottom
-XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.42  l=3.42
+XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=3.3  l=3.3
 .ends
 * The units of bits 0 to 2 are a little larger than bank_unit, because
 * those bits carry more fixed parasitic per unit (switch edges, gate and

@@ -5,11 +5,11 @@
 from pathlib import Path
 
 # Sizes
-P = dict(side=3.4, sw_w=7.0, sw_nf=3, res_l=50, nfix=21, drv_n=1.0, drv_p=2.0)
+P = dict(side=3.28, sw_w=7.0, sw_nf=3, res_l=50, nfix=19, drv_n=1.0, drv_p=2.0)
 # Unit side of each bit. The low bits carry more fixed parasitic per unit
 # (switch edges, gate and bias wiring), so their units are a little larger
 # to hold the binary weights. Keep bt(bit_side) in layout/banktank.tcl equal.
-BIT_SIDE = {0: 3.48, 1: 3.43, 2: 3.42, 3: P['side']}
+BIT_SIDE = {0: 3.36, 1: 3.31, 2: 3.30, 3: P['side']}
 out = Path(__file__).parent
 
 RULE = '* ' + '=' * 78
@@ -61,7 +61,7 @@ b += ['.subckt bank_unit top bottom',
       'XCu  top  bottom  sky130_fd_pr__cap_mim_m3_1  w=%s  l=%s' % (fmt(side), fmt(side)),
       '* %.0f fF, with the coupling of its shielded track to the output, makes a'
       % cunit,
-      '* step of about 27 fF per side once the off switch is in series',
+      '* step of about 25 fF per side once the off switch is in series',
       '.ends']
 for k in (0, 1, 2):
     if BIT_SIDE[k] != side:

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * bank_unit is defined in bank.spice, which must be included too. Each pair
 * adds one unit per side and lowers the band by about 32 MHz. The band is
-* centred by adding or removing whole pairs (21 now).
+* centred by adding or removing whole pairs (19 now).
 Xf1p   mid  outp  bank_unit
 Xf1n   mid  outn  bank_unit
 Xf2p   mid  outp  bank_unit
@@ -48,10 +48,6 @@ Xf18p  mid  outp  bank_unit
 Xf18n  mid  outn  bank_unit
 Xf19p  mid  outp  bank_unit
 Xf19n  mid  outn  bank_unit
-Xf20p  mid  outp  bank_unit
-Xf20n  mid  outn  bank_unit
-Xf21p  mid  outp  bank_unit
-Xf21n  mid  outn  bank_unit
 
 * ------------------------------------------------------------------------------
 * Mid-node bias

@@ -10,11 +10,11 @@
 # and the finished cell has its lower-left corner at the origin.
 
 # Capacitor array
-set bt(unit_side)            3.40     ;# 3.20 to 3.62, keep side in cells/bank_gen.py equal to it
+set bt(unit_side)            3.28     ;# 3.20 to 3.62, keep side in cells/bank_gen.py equal to it
 # Bits 0 to 2 have units of their own, a little larger, so that each bit's
 # step keeps its binary weight (keep bit_side in cells/bank_gen.py equal)
-set bt(bit_side)           {0 3.48  1 3.43  2 3.42  3 3.40}
-set bt(fixed_units)          21       ;# 10 to 25, keep nfix in cells/bank_gen.py equal to it
+set bt(bit_side)           {0 3.36  1 3.31  2 3.30  3 3.28}
+set bt(fixed_units)          19       ;# 10 to 25, keep nfix in cells/bank_gen.py equal to it
 set bt(pitch_x)              5.80
 set bt(pitch_y)              7.00
 set bt(inner_column_x)     -12.14     ;# column 6, beside the centre column

@@ -21,8 +21,8 @@ DRAWS = 1000
 
 # MIM area mismatch of the kit's model, sigma(dC/C) = 4.7e-3 um / sqrt(w l)
 MIM_MISMATCH_UM = 4.7e-3
-UNIT_SIDE_UM = 3.4
-FIXED_UNITS = 23
+UNIT_SIDE_UM = 3.28
+FIXED_UNITS = 19
 MIM_AREA_F_PER_UM2 = {"tt": 2.00e-15, "high": 2.231e-15, "low": 1.778e-15}
 
 

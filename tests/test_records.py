@@ -84,8 +84,8 @@ def test_short_run_fails(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 
 def test_unit_sigma():
-    # 11.56 um2 at 2 fF/um2 is 23.12 fF, and 4.7e-3 / 3.4 of it is 32.0 aF
-    assert records.unit_sigma_farads("tt") == pytest.approx(31.96e-18, rel=1e-3)
+    # 10.76 um2 at 2 fF/um2 is 21.52 fF, and 4.7e-3 / 3.28 of it is 30.8 aF
+    assert records.unit_sigma_farads("tt") == pytest.approx(30.83e-18, rel=1e-3)
     assert records.unit_sigma_farads("high") > records.unit_sigma_farads("low")
 
 
