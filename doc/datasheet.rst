@@ -30,20 +30,20 @@ The block diagram below shows the two halves of the signal path and the shared b
 
 The macro has no clocked logic. The pd and hg decode and the code drivers are static gates in the bias and bank blocks, so there is no logic bench or flow.
 
-The table below gives the main figures at the typical corner (tt, 1.80 V, 27 C) on the extracted core, from run D (section 10).
+The table below gives the main figures at the typical corner (tt, 1.80 V, 27 C) on the extracted core, from run I (section 10).
 
 ==========================================  ========  =====
 Figure                                      tt        Unit
 ==========================================  ========  =====
-High-gain gain, least in band, after trim   19.28     dB
-Noise figure at 2.44 GHz                    4.23      dB
-S11, greatest in band                       -13.22    dB
-IIP3                                        +0.61     dBm
-Low-gain gain at 2.44 GHz                   -1.24     dB
-Low-gain S11, greatest in band              -14.44    dB
-Supply power, high gain                     4.77      mW
-Supply power, low gain                      2.63      mW
-Drawn core area                             39372     um2
+High-gain gain, least in band, after trim   18.58     dB
+Noise figure at 2.44 GHz                    4.27      dB
+S11, greatest in band                       -13.72    dB
+IIP3                                        -0.63     dBm
+Low-gain gain at 2.44 GHz                   -2.23     dB
+Low-gain S11, greatest in band              -13.14    dB
+Supply power, high gain                     4.10      mW
+Supply power, low gain                      2.26      mW
+Drawn core area                             48280     um2
 ==========================================  ========  =====
 
 2 Pins
@@ -97,7 +97,7 @@ x     1     power-down, reference stopped, sink and pair gates at vss, shunt ope
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from the drawn core ``ophrys_core``, extracted by Magic with capacitance only, inside the macro with its two lumped coils, in run D (section 10), unless another run is named. The specification allows the low-gain gain, IIP3, trim and power rows to be judged on the schematic. They were judged on the extracted core like every other row. The corners are the four locked ones below.
+Every figure in this section comes from the drawn core ``ophrys_core``, extracted by Magic with capacitance only, inside the macro with its two lumped coils, in run I (section 10), unless another run is named. The specification allows the low-gain gain, IIP3, trim and power rows to be judged on the schematic. They were judged on the extracted core like every other row. The corners are the four locked ones below.
 
 =========  =======  ======  ======  ==============
 Corner     Process  Supply  Temp    Passives
@@ -116,45 +116,45 @@ The table below gives every row of the specification with its limit and its wors
 =============================================  ============  ========  ============  ======
 Row                                            Limit         Worst     Where         Unit
 =============================================  ============  ========  ============  ======
-High-gain gain in band after trim (gain)       >= 14         16.86     ss_cold       dB
-S11 in band, high gain (s11)                   <= -9         -12.17    ff_cold       dB
-Noise figure at 2.44 GHz, high gain (nf)       <= 5.5        5.11      ss_hot        dB
-Low-gain gain at 2.44 GHz (gain_low)           -4 to +2      -2.35     ss_cold       dB
-                                                             +0.22     ff_cold       dB
-IIP3, tones at 2.440 and 2.445 GHz (iip3)      >= -12        -3.85     ss_cold       dBm
+High-gain gain in band after trim (gain)       >= 14         18.05     ss_cold       dB
+S11 in band, high gain (s11)                   <= -9         -12.82    ff_cold       dB
+Noise figure at 2.44 GHz, high gain (nf)       <= 5.5        5.19      ss_hot        dB
+Low-gain gain at 2.44 GHz (gain_low)           -4 to +2      -2.57     ss_cold       dB
+                                                             -0.91     ff_cold       dB
+IIP3, tones at 2.440 and 2.445 GHz (iip3)      >= -12        -3.92     ss_cold       dBm
 Trim code against exhaustive sweep (trim)      <= 1          0         every corner  steps
-Supply power, high gain (power)                <= 10         4.77      tt            mW
-Tuning span (span)                             >= 8          8.08      ff_cold       %
-Least tank step (step_min)                     >= 18         19.37     ss_hot        MHz
-Greatest tank step (step_max)                  <= 36         33.86     ff_cold       MHz
-Least step, 20 mismatch samples                >= 18         19.81     tt            MHz
-Greatest step, 20 mismatch samples             <= 36         33.15     tt            MHz
-Gain in band, 10 mismatch samples              >= 14         18.61     tt            dB
-Model against transistors (model)              <= 1          0.015     ff_cold       dB
-Transient gain, typical (main_typical)         >= 14         19.48     tt            dB
-Transient gain after supply ramp (main)        >= 14         17.46     ss_cold       dB
-Transient gain after power-down (startup)      >= 14         17.46     ss_cold       dB
-Least mu, 0.1 to 10 GHz (stability)            >= 1          1.0104    ss_cold
-Noise figure, stretch (nf_stretch)             <= 4          4.23      tt            dB
-Code 8 against 2.4425 GHz, stretch (centre)    <= 100        181.2     tt            MHz
-Drawn core area (area)                         reported      39372                   um2
+Supply power, high gain (power)                <= 10         4.10      tt            mW
+Tuning span (span)                             >= 8          8.17      ff_cold       %
+Least tank step (step_min)                     >= 18         20.46     ss_hot        MHz
+Greatest tank step (step_max)                  <= 36         34.69     ff_cold       MHz
+Least step, 20 mismatch samples                >= 18         20.95     tt            MHz
+Greatest step, 20 mismatch samples             <= 36         34.51     tt            MHz
+Gain in band, 10 mismatch samples              >= 14         18.48     tt            dB
+Model against transistors (model)              <= 1          0.010     ff_cold       dB
+Transient gain, typical (main_typical)         >= 14         18.88     tt            dB
+Transient gain after supply ramp (main)        >= 14         18.22     ss_cold       dB
+Transient gain after power-down (startup)      >= 14         18.21     ss_cold       dB
+Least mu, 0.1 to 10 GHz (stability)            >= 1          1.0125    ss_cold
+Noise figure, stretch (nf_stretch)             <= 4          4.27      tt            dB
+Code 8 against 2.4425 GHz, stretch (centre)    <= 100        83.4      tt            MHz
+Drawn core area (area)                         reported      48280                   um2
 =============================================  ============  ========  ============  ======
 
-Every binding row is met at every corner. The two stretch rows of the specification are missed at tt and stand in the pending list.
+Every binding row is met at every corner. The centre stretch row is met, and the noise-figure stretch row is missed at tt and stands in the pending list.
 
 The project adds the rows below, judged the same way at every corner. The first four gate CI; the last three are stretch rows, printed met or missed.
 
 =============================================  ============  ========  ============  ======
 Project row                                    Limit         Worst     Where         Unit
 =============================================  ============  ========  ============  ======
-Least mu, 10 to 20 GHz (stability_wide)        >= 1          1.0051    ss_cold
-Supply current with pd asserted (pd_current)   <= 1          0.0060    ss_hot        uA
-Trim reading at 3 x wait (trim_settle)         <= 0.1        0.049     ss_hot        dB
+Least mu, 10 to 20 GHz (stability_wide)        >= 1          1.0061    ss_cold
+Supply current with pd asserted (pd_current)   <= 1          0.0127    ss_hot        uA
+Trim reading at 3 x wait (trim_settle)         <= 0.1        0.080     ss_hot        dB
 Coupling outn to gp, outp to gn                reported      1.26                    fF
-Low-gain gain, centred (gain_low_centred)      -3 to +1      -2.35     ss_cold       dB
-                                                             +0.22     ff_cold       dB
-Low-gain S11 in band (s11_low)                 <= -8         -11.26    ss_cold       dB
-Compression at -20 dBm (lg_compression)        -1 to +1      0.54      ss_cold       dB
+Low-gain gain, centred (gain_low_centred)      -3 to +1      -2.57     ss_cold       dB
+                                                             -0.91     ff_cold       dB
+Low-gain S11 in band (s11_low)                 <= -8         -10.95    ss_hot        dB
+Compression at -20 dBm (lg_compression)        -1 to +1      0.58      ss_cold       dB
 =============================================  ============  ========  ============  ======
 
 4.2 Figures at every corner
@@ -165,55 +165,68 @@ The table below gives the main figures at each corner, with the figures that a r
 =============================================  ======  ======  =======  =======  =====
 Figure                                         tt      ss_hot  ss_cold  ff_cold  Unit
 =============================================  ======  ======  =======  =======  =====
-Trimmed code                                   1       0       0        5
-High-gain gain in band, least                  19.28   17.46   16.86    21.25    dB
-High-gain gain at 2.44 GHz                     19.48   18.12   17.50    21.47    dB
-S11 in band, high gain                         -13.22  -12.23  -13.61   -12.17   dB
-Noise figure, rows (mixer model noisy)         4.23    5.11    3.85     3.32     dB
-Noise figure, two-port (mixer model quiet)     4.10    4.96    3.71     3.22     dB
-IIP3, high gain                                +0.61   -0.42   -3.85    +0.02    dBm
-Low-gain gain at 2.44 GHz                      -1.24   -1.32   -2.35    +0.22    dB
-Low-gain gain in the transient, -40 dBm        -1.23   -1.32   -2.36    +0.22    dB
-S11 in band, low gain                          -14.44  -11.80  -11.26   -15.03   dB
-Noise figure, low gain                         8.47    9.51    8.13     6.92     dB
-Low-gain compression, -40 to -20 dBm           0.23    0.24    0.54     0.27     dB
+Trimmed code                                   4       1       1        9
+High-gain gain in band, least                  18.58   18.34   18.05    20.63    dB
+High-gain gain at 2.44 GHz                     18.87   18.51   18.22    20.84    dB
+S11 in band, high gain                         -13.72  -12.90  -14.02   -12.82   dB
+Noise figure, rows (mixer model noisy)         4.27    5.19    3.86     3.27     dB
+Noise figure, two-port (mixer model quiet)     4.14    5.03    3.72     3.17     dB
+IIP3, high gain                                -0.63   -1.25   -3.92    -1.14    dBm
+Low-gain gain at 2.44 GHz                      -2.23   -2.13   -2.57    -0.91    dB
+Low-gain gain in the transient, -40 dBm        -2.22   -2.13   -2.57    -0.91    dB
+S11 in band, low gain                          -13.14  -10.95  -10.98   -16.18   dB
+Noise figure, low gain                         8.88    9.86    8.23     7.26     dB
+Low-gain compression, -40 to -20 dBm           0.29    0.28    0.58     0.33     dB
 IIP3, low gain (make low-gain, run F)          -5.16   -5.32   -8.96    -5.62    dBm
-Input common mode, high gain                   0.585   0.573   0.556    0.573    V
-Input common mode, low gain                    0.624   0.615   0.587    0.602    V
-Output common mode, high gain                  1.792   1.613   1.615    1.972    V
-Output common mode, low gain                   1.796   1.616   1.618    1.976    V
-Supply power, high gain                        4.77    3.93    2.59     5.57     mW
-Supply power, low gain                         2.63    2.18    1.42     3.07     mW
-Supply current with pd asserted                0.0035  0.0060  0.0007   0.0014   uA
-Settling after hg falls (supply current 2 %)   103     60      80       87       ns
-Settling after pd is released (2 %)            264     314     469      211      ns
-Least mu, 0.1 to 10 GHz, both modes            1.0123  1.0113  1.0104   1.0135
-Least mu, 10 to 20 GHz, both modes             1.0058  1.0058  1.0051   1.0059
-Output common-mode ratio at 2.44 GHz           0.0015  0.0042  0.0005   0.0007
-Gate drive \|v(gp) - v(inp)\| / \|v(inp)\|     1.65    1.72    1.72     1.53
+Input common mode, high gain                   0.498   0.522   0.576    0.558    V
+Input common mode, low gain                    0.536   0.563   0.607    0.586    V
+Output common mode, high gain                  1.793   1.613   1.615    1.973    V
+Output common mode, low gain                   1.796   1.617   1.618    1.976    V
+Supply power, high gain                        4.10    3.52    2.52     4.72     mW
+Supply power, low gain                         2.26    1.95    1.38     2.60     mW
+Supply current with pd asserted                0.0081  0.0127  0.0054   0.0055   uA
+Settling after hg falls (supply current 2 %)   200     204     230      184      ns
+Settling after pd is released (2 %)            352     484     596      322      ns
+Least mu, 0.1 to 10 GHz, both modes            1.0146  1.0135  1.0125   1.0158
+Least mu, 10 to 20 GHz, both modes             1.0069  1.0069  1.0061   1.0069
+Output common-mode ratio at 2.44 GHz           0.0016  0.0042  0.0005   0.0006
+Gate drive \|v(gp) - v(inp)\| / \|v(inp)\|     1.65    1.73    1.74     1.54
 =============================================  ======  ======  =======  =======  =====
 
-In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows the constant-gm reference's 1/R more closely than in weak inversion, and the input stays matched (S11 of -11.26 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain falls slightly with a larger input: the gain at -20 dBm lies 0.23 to 0.54 dB under the gain at -40 dBm (the project's stretch row lg_compression, within 1 dB either way), where the weakly inverted pair of the earlier design expanded by up to 1.46 dB. The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
+In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows the constant-gm reference's 1/R more closely than in weak inversion, and the input stays matched (S11 of -10.95 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain falls slightly with a larger input: the gain at -20 dBm lies 0.28 to 0.58 dB under the gain at -40 dBm (the project's stretch row lg_compression, within 1 dB either way), where the weakly inverted pair of the earlier design expanded by up to 1.46 dB. The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
 
-The low-gain gain spreads 2.57 dB over the four corners. Over the four corners and the seven crossings of the crossings document (run E) it spreads 3.21 dB, from -2.66 dB at ss, 1.62 V, -40 C with res high and cap low to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high, which misses the design target of 2.5 dB and stands in the pending list. The resistor corner still moves it 1.1 to 1.45 dB: by the sizes, about two thirds of the shunt (its poly halves, not the switch's 30 Ohm) follows R, and the tank's own loss does not, while the moderately inverted pair's Gm falls faster than 1/R of the reference (about R^-1.3, inferred from the resistor-corner figures). Device mismatch moves it too: over the 10 fixed-seed samples of run D at tt it reads -2.45 to +0.08 dB (standard deviation 0.76 dB), and over 10 samples a corner at the other corners (run G, ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` on commit 514c58f) it reads -2.51 to -0.01 dB at ss_hot, -4.05 to -0.47 dB at ss_cold and -1.21 to +1.63 dB at ff_cold (standard deviations 0.75, 1.08 and 0.85 dB). One sample of ten at ss_cold falls under -4 dB. The locked low-gain row is judged at the corners without mismatch, and no row judges it with mismatch; the figure stands in the pending list. The same samples move the high-gain gain in band to 15.51 dB at the least (ss_cold, standard deviation 0.84 dB), against 14 dB, and the low-gain S11 to -9.17 dB at the greatest (ss_cold). Both modes move together because the bias currents do: ``op`` runs of the schematic at ss_cold with the kit's mismatch on (seeds 1 to 10, scratch decks not kept) put the constant-gm reference current at 6.04 to 9.21 uA against 7.31 uA without mismatch (13.6 % standard deviation), while the two PMOS copies after it vary 4.8 % and 4.5 % and the NMOS mirror into the sinks 1.5 %. The reference's I R drop is only 57 mV at ss_cold, so a few millivolts of threshold mismatch between its devices move its current by up to a quarter. A reference with more I R drop and larger devices is the next work.
+The low-gain gain spreads 1.66 dB over the four corners in run I, against 2.57 dB in run D, before the bias block was redrawn and the band raised. Over the four corners and the seven crossings of the crossings document (run E, before the raise) it spread 3.21 dB, from -2.66 dB at ss, 1.62 V, -40 C with res high and cap low to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high, which missed the design target of 2.5 dB and stands in the pending list. The resistor corner still moves it 1.1 to 1.45 dB: by the sizes, about two thirds of the shunt (its poly halves, not the switch's 30 Ohm) follows R, and the tank's own loss does not, while the moderately inverted pair's Gm falls faster than 1/R of the reference (about R^-1.3, inferred from the resistor-corner figures). Device mismatch moves it too: over the 10 fixed-seed samples of run D at tt it reads -2.45 to +0.08 dB (standard deviation 0.76 dB), and over 10 samples a corner at the other corners (run G, ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` on commit 514c58f) it reads -2.51 to -0.01 dB at ss_hot, -4.05 to -0.47 dB at ss_cold and -1.21 to +1.63 dB at ff_cold (standard deviations 0.75, 1.08 and 0.85 dB). One sample of ten at ss_cold falls under -4 dB. The locked low-gain row is judged at the corners without mismatch, and no row judges it with mismatch; the figure stands in the pending list. The same samples move the high-gain gain in band to 15.51 dB at the least (ss_cold, standard deviation 0.84 dB), against 14 dB, and the low-gain S11 to -9.17 dB at the greatest (ss_cold). Both modes move together because the bias currents do: ``op`` runs of the schematic at ss_cold with the kit's mismatch on (seeds 1 to 10, scratch decks not kept) put the constant-gm reference current at 6.04 to 9.21 uA against 7.31 uA without mismatch (13.6 % standard deviation), while the two PMOS copies after it vary 4.8 % and 4.5 % and the NMOS mirror into the sinks 1.5 %. The reference's I R drop is only 57 mV at ss_cold, so a few millivolts of threshold mismatch between its devices move its current by up to a quarter. A reference with more I R drop and larger devices is the next work. In run I, which has the bias block's matched reference, the locked gain_low_mismatch row reads -2.81 to -0.78 dB over 10 samples at each of the four corners.
 
 IIP3 in low gain was run outside CI with ``make low-gain`` on commit 514c58f (run F, 3 min 40 s of wall time on four cores), as the ``iip3`` bench with hg = 0 on the extracted core. The bench trims in the mode it runs in, and picked code 3 at tt and code 7 at ff_cold (1 and 5 in high gain) and code 0 at the slow corners, so these figures are at the low-gain pick, while the macro keeps the high-gain code in use. The IIP3 row of the specification holds for high gain. In low gain, with half the current in the pair, the IIP3 is 4.9 to 5.8 dB lower than in high gain (-8.96 dBm at ss_cold, still above the -12 dBm of the row), while its gain is about 20 dB lower.
 
 4.3 Tank
 --------
 
-The tank frequencies below come from the ``tune`` bench, as the peak of the gain of each code. At the slow corners code 0 lies at 2.361 to 2.366 GHz, under the top of the band, so the trim picks code 0 (an end code) and the gain at 2.480 GHz falls on the skirt of the tank. The largest step sits at code 0 at ff_cold, so the band cannot be raised further without passing 36 MHz there.
+The tank frequencies below come from the ``tune`` bench of run I (section 10), as the peak of the gain of each code. The bank unit is 3.28 um (3.36, 3.31 and 3.30 um for bits 0 to 2) and the fixed tank holds 19 unit pairs. Code 8 lies 83.4 MHz under 2.4425 GHz at tt, and the trim picks code 4 at tt, code 1 at ss_hot and ss_cold and code 9 at ff_cold, so no corner ends on an end code.
 
 =========  =======  =======  =======  ======  ==========  ==========
 Corner     f(0)     f(8)     f(15)    Span    Least step  Most step
 =========  =======  =======  =======  ======  ==========  ==========
-tt         2.489    2.261    2.106    8.35    19.89       33.07
-ss_hot     2.361    2.138    1.987    8.60    19.37       32.19
-ss_cold    2.366    2.141    1.990    8.64    19.47       32.42
-ff_cold    2.624    2.392    2.232    8.08    19.81       33.86
+tt         2.602    2.359    2.195    8.49    20.98       34.46
+ss_hot     2.473    2.234    2.074    8.79    20.46       34.05
+ss_cold    2.480    2.238    2.077    8.83    20.58       34.37
+ff_cold    2.738    2.491    2.324    8.17    21.43       34.69
 =========  =======  =======  =======  ======  ==========  ==========
 
-Frequencies are in GHz, the span in percent and the steps in MHz. The bits weigh 27.4, 56.2, 107.3 and 216.5 fF per side at tt, within 5 % of binary. The open shunt switch adds its junction and overlap capacitance to the tank in high gain; two fixed unit pairs were removed for it (21 pairs).
+Frequencies are in GHz, the span in percent and the steps in MHz. The largest step sits at code 0 at ff_cold, where the MIM is low and the capacitance that does not track it weighs most. That step is about f0 times the span over 6.45, so under the 36 MHz limit the band can only be raised further at the cost of span at ff_cold. The failures document, section 1, compares the unit sizes tried.
+
+The bits weigh 25.26, 50.56, 101.59 and 202.78 fF per side at tt. The table below gives each bit's departure from its binary weight, against the least-squares LSB of the four bits (``tune`` bench).
+
+=========  ======  ======  ======  ======
+Corner     Bit 0   Bit 1   Bit 2   Bit 3
+=========  ======  ======  ======  ======
+tt         -0.33   -0.26   +0.20   +0.00
+ss_hot     -0.38   -0.35   +0.25   +0.01
+ss_cold    -0.31   -0.32   +0.24   -0.00
+ff_cold    -0.30   -0.16   +0.14   +0.01
+=========  ======  ======  ======  ======
+
+The departures are in percent. The units of bits 0 to 2 are a little larger than the rest, because those bits carry more fixed parasitic per unit (switch edges, gate and bias wiring). The open shunt switch adds its junction and overlap capacitance to the tank in high gain.
 
 5 Noise-figure convention
 =========================
@@ -366,26 +379,30 @@ No draw of any corner missed by two codes or more, and no draw lost the gain row
 
 The core is drawn from the kit's device generators by Magic scripts in ``layout/``: one Tcl file a block (``bias.tcl``, ``pairsinks.tcl`` for the pair and its sinks, ``banktank.tcl`` for the bank and fixed tank, ``shunt.tcl`` for the low-gain shunt), a short file of shared drawing helpers (``helpers.tcl``) and a top file (``ophrys_core.tcl``) that places the blocks and wires the channels between them. ``make layout`` draws it in an emptied folder. It is clean in KLayout's and Magic's DRC and matches its schematic in LVS, and every row of section 4 runs on its extracted netlist (capacitance only).
 
-The bank and fixed tank array sits at the top with its p and n halves mirrored about the centre line and a column of switches between them. The shunt sits under it, its two halves of res_high_po units mirrored about the centre line and its pfet switch and driver on the line. The pair and its sinks sit in the middle, and the bias generator sits at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. The core measures 151.1 x 260.6 um, an area of 39372 um2. The blocks measure 99.4 x 92.0 um (bank and tank), 44.1 x 10.9 um (shunt), 59.8 x 62.1 um (pair and sinks) and 142.9 x 67.0 um (bias). The coils are not part of the drawn core.
+The bank and fixed tank array sits at the top with its p and n halves mirrored about the centre line and a column of switches between them. The shunt sits under it, its two halves of res_high_po units mirrored about the centre line and its pfet switch and driver on the line. The pair and its sinks sit in the middle, and the bias generator sits at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. The core measures 150.6 x 320.6 um, an area of 48280 um2. The blocks measure 99.4 x 92.0 um (bank and tank), 44.1 x 10.9 um (shunt), 59.8 x 62.1 um (pair and sinks) and 142.3 x 127.1 um (bias), as drawn on commit fc3cc4e. The raised band changed the bank's unit sides and turned two more fixed unit pairs into fillers, inside the same cell outline. The coils are not part of the drawn core.
 
 Blocks that did not change in the low-gain change draw the same geometry as before. ``layout/xor.py`` flattens each named cell of two GDS files and XORs them layer by layer. Against the GDS that ``make layout`` drew at commit 6d7fa2d, the layout before the low-gain change, the command ``klayout -zz -r layout/xor.py -rd a=OLD.gds -rd b=build/layout/ophrys_core.gds -rd cells=bias,pairsinks,banktank,shunt`` printed ``pairsinks: equal``; ``bias`` differs by its split high-gain master and the lgon decode, ``banktank`` by two fixed unit pairs turned into fillers (met4 only, 16.8 um2), and ``shunt`` is new. The split into one file a block, commit fa6838a, drew ``bias``, ``pairsinks``, ``banktank`` and the whole ``ophrys_core`` equal to commit 6d7fa2d by the same command.
 
 10 Release state
 ================
 
-The runs named in this datasheet are all on commit 514c58f, on the extracted core: run D is ``signoff run --release`` on both configurations, run E is ``make crossings`` (section 4.2 and the crossings document), run F is ``make low-gain``, run G is ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` and run H is ``make records``. Commit 743c0cf and later changed no circuit or drawn geometry: a KLayout XOR of every cell against run D's GDS is empty, and the later changes are documents, the crossings configuration, a tightened project stretch row and the layout scripts' shared procedures.
+Runs D to H are on commit 514c58f and run I on commit fc3cc4e, all on the extracted core. Run D is ``signoff run --release`` on both configurations, run E is ``make crossings`` (section 4.2 and the crossings document), run F is ``make low-gain``, run G is ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` and run H is ``make records``. Commit 743c0cf and later changed no circuit or drawn geometry: a KLayout XOR of every cell against run D's GDS is empty, and the later changes are documents, the crossings configuration, a tightened project stretch row and the layout scripts' shared procedures.
 
 Run D is ``signoff run --release`` on both configurations on commit 514c58f, with the figures of section 4. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 27 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 14 min 43 s of wall time and 82 core-minutes on 8 cores: 21 of 21 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (12.02 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.87 dB at ss_cold) and the coil loss placed in parallel by the model row (34.08 dB at ss_cold). The bank unit left off its switch is caught by LVS in the core's run.
 
-=========================  =====================
-Configuration              signoff run --release
-=========================  =====================
-ophrys_core                SIGNOFF PASS
-ophrys_tank                SIGNOFF PASS
-=========================  =====================
+Run I is ``signoff run`` of both configurations on commit fc3cc4e, after the tank band was raised (section 4.3), with the figures of section 4. ``signoff/ophrys_tank.toml`` ran with ``-j 2`` and ended SIGNOFF PASS in 60 min 15 s of wall time and 111 core-minutes: 23 of 23 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (13.20 dB at ss_cold), the shunt's switch driven by the wrong phase by the gain row (1.66 dB at ss_cold) and the coil loss placed in parallel by the model row (35.06 dB at ss_hot). ``signoff/ophrys_core.toml`` ended SIGNOFF PASS, with the bank unit left off its switch caught by LVS.
+
+The table below gives the verdicts of both runs.
+
+=========================  =====================  ==============
+Configuration              Run D, with --release  Run I
+=========================  =====================  ==============
+ophrys_core                SIGNOFF PASS           SIGNOFF PASS
+ophrys_tank                SIGNOFF PASS           SIGNOFF PASS
+=========================  =====================  ==============
 
 CI runs ``make check``, which runs the same configurations without the release bars and prints the pending list. No row of the specification is open. The pending list holds the figures still missed that no locked row gates, each with its best figure:
 
 - The tuning span at the crossings of ss, 1.62 V and -40 C with cap low (``make crossings``, run E) is 7.85 % with res low and 7.86 % with res high, against 8 %. The largest step at ff_cold leaves no room to widen the span.
 - The low-gain gain spreads 3.21 dB over the four corners and the seven crossings, against the design target of 2.5 dB (section 4.2).
-- The stretch rows of the noise figure (4.23 dB against 4 dB at tt) and of the centre frequency (181.2 MHz against 100 MHz at tt) are missed.
+- The stretch row of the noise figure reads 4.27 dB against 4 dB at tt (run I).

@@ -71,6 +71,30 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - The sink current varied 16.6 % (standard deviation over the mean, 20 fixed-seed mismatch samples, ``bias`` bench on the schematic at ss_cold), and the low-gain gain read -4.05 dB in one of ten samples at ss_cold on the extracted core.
      - The constant-gm reference ran at K = 4 with an I R drop of only 57 mV at ss_cold, so the offset of its pair moved the current by about 2 dV / (I R), an error of its own PMOS mirror reached the current doubled inside the loop, and the 0.5 um mirrors after it added about 4.5 % each.
      - A reference at K of about 160, its large device (1280/1 um, 128 fingers) in weak inversion and its small device (16/2 um) at the low-gain pair's current per square, so I R is n VT ln K (134 mV at ss_cold, 166 mV at tt) and a mirror error inside the loop is divided by about ln K. Every mirror after it has L of 2 or 3 um and about 1 % of mismatch by area at the old current density, which keeps XPrep 44 mV from triode at ss_hot (37 mV before). The ``bias`` bench then reads 1.94 % (ss_hot) to 2.71 % (ss_cold) over 20 samples. The split at ss_cold, from the same samples, is 2.14 % in the reference, 1.07 % in the copy, 1.02 % in the trim DAC, 1.15 % from the distribution to the base master and 0.92 % from the master to the sink. Three sizes were tried first with scratch decks on the schematic, not kept: K = 100 at L of 2 um needed 3200 um2 of reference device and put 28 pF on vp; a small device of 8/1 um left 3.77 % in the reference alone; a large device of 800/1 um gave only 120 mV of I R at ss_cold. A 0.35 um wide reference resistor gave 2.77 % and no gain, so the shunt unit's width of 1.41 um was kept.
+   * - Raising the band with a 3.24 um unit (3.32, 3.27 and 3.26 um for bits 0 to 2) and 19 fixed unit pairs put code 8 at 2.376 GHz at tt, but left a span of only 8.09 % at ff_cold (``tune`` at four corners, extracted core).
+     - At ff_cold the largest step is about f0 times the span over 6.45, so with that step held under 36 MHz a higher band can only be bought with span. The capacitance that does not track the MIM (about 0.38 pF a side) is largest in proportion there, where the MIM is low.
+     - A 3.28 um unit (3.36, 3.31 and 3.30 um for bits 0 to 2) with the same 19 pairs gives back 16 MHz of band for span: code 8 at 2.359 GHz at tt, a span of 8.17 % and a largest step of 34.69 MHz at ff_cold. A 3.32 um unit reached 8.24 % but put code 8 at 2.343 GHz, 0.35 MHz inside the centre row. The three sizes are compared in the table below.
+
+The three unit sizes tried with 19 fixed unit pairs gave the figures below, from ``signoff sim signoff/ophrys_tank.toml tune`` at the four corners on the extracted core of commit fc3cc4e with the sizes changed. The bits stayed within 0.4 % of their binary weights in every case, and 3.28 um is kept.
+
+=====  =========  =======  =======  =======  ======  ==========  ==========
+Unit   Corner     f(0)     f(8)     f(15)    Span    Least step  Most step
+=====  =========  =======  =======  =======  ======  ==========  ==========
+3.24   tt         2.6180   2.3755   2.2116   8.41    20.96       34.30
+3.24   ss_hot     2.4884   2.2496   2.0895   8.71    20.47       33.92
+3.24   ss_cold    2.4949   2.2542   2.0931   8.76    20.59       34.25
+3.24   ff_cold    2.7534   2.5083   2.3412   8.09    21.40       34.51
+3.28   tt         2.6024   2.3591   2.1951   8.49    20.98       34.46
+3.28   ss_hot     2.4732   2.2338   2.0736   8.79    20.46       34.05
+3.28   ss_cold    2.4795   2.2383   2.0771   8.83    20.58       34.37
+3.28   ff_cold    2.7375   2.4914   2.3241   8.17    21.43       34.69
+3.32   tt         2.5868   2.3429   2.1787   8.56    20.99       34.60
+3.32   ss_hot     2.4580   2.2181   2.0579   8.86    20.46       34.17
+3.32   ss_cold    2.4643   2.2225   2.0613   8.90    20.58       34.49
+3.32   ff_cold    2.7217   2.4747   2.3071   8.24    21.45       34.86
+=====  =========  =======  =======  =======  ======  ==========  ==========
+
+The unit side is in um, the frequencies in GHz, the span in percent and the steps in MHz.
 
 2 Bench failures
 ================
@@ -146,7 +170,6 @@ The figures below are missed on the extracted core in run D (``signoff run --rel
 - The tuning span is 7.85 % and 7.86 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 %.
 - The gate drive is 1.53 at ff_cold, under the 1.6 target, while it is 1.65 at tt and 1.72 at ss_hot (``trimmed`` bench).
 - The noise figure stretch row of 4 dB at tt reads 4.23 dB. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
-- The centre of the tank (code 8) lies 181.2 MHz below 2.4425 GHz at tt, over the 100 MHz stretch row. The largest step at ff_cold (33.9 MHz against 36 MHz) caps how high the band can sit, so the band was not raised further.
 
 5 Corners run for the tank
 ==========================

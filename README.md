@@ -37,32 +37,32 @@ The macro has the pins below. Control pins are static CMOS levels at vdd.
 
 ## 2 Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the typical curves, the tester's trim procedure and the model. The figures below come from the drawn and extracted core (capacitance only), from run D, `signoff run --release` on commit 514c58f, with the trim code found by each bench. The limit column gives the specification's limit, or the project's own for the stretch rows.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the typical curves, the tester's trim procedure and the model. The figures below come from the drawn and extracted core (capacitance only), from run I, `signoff run signoff/ophrys_tank.toml` on commit fc3cc4e, with the trim code found by each bench. The limit column gives the specification's limit, or the project's own for the stretch rows.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Bench |
 |---|---|---|---|---|---|---|---|
-| High-gain gain, least over 2.405 to 2.480 GHz, after trim | >= 14 | 19.28 | 17.46 | 16.86 | 21.25 | dB | trimmed |
-| S11, greatest over the band, high gain | <= -9 | -13.22 | -12.23 | -13.61 | -12.17 | dB | trimmed |
-| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch at tt) | 4.23 | 5.11 | 3.85 | 3.32 | dB | trimmed |
-| IIP3, tones at 2.440 and 2.445 GHz, high gain | >= -12 | +0.61 | -0.42 | -3.85 | +0.02 | dBm | iip3 |
-| Low-gain gain at 2.44 GHz | -4 to +2 (-3 to +1 stretch) | -1.24 | -1.32 | -2.35 | +0.22 | dB | trimmed |
-| S11, greatest over the band, low gain | <= -8 stretch | -14.44 | -11.80 | -11.26 | -15.03 | dB | trimmed |
-| Noise figure at 2.44 GHz, low gain | | 8.47 | 9.51 | 8.13 | 6.92 | dB | trimmed |
-| Low-gain compression, gain at -40 dBm less gain at -20 dBm | -1 to +1 stretch | 0.23 | 0.24 | 0.54 | 0.27 | dB | main |
+| High-gain gain, least over 2.405 to 2.480 GHz, after trim | >= 14 | 18.58 | 18.34 | 18.05 | 20.63 | dB | trimmed |
+| S11, greatest over the band, high gain | <= -9 | -13.72 | -12.90 | -14.02 | -12.82 | dB | trimmed |
+| Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch at tt) | 4.27 | 5.19 | 3.86 | 3.27 | dB | trimmed |
+| IIP3, tones at 2.440 and 2.445 GHz, high gain | >= -12 | -0.63 | -1.25 | -3.92 | -1.14 | dBm | iip3 |
+| Low-gain gain at 2.44 GHz | -4 to +2 (-3 to +1 stretch) | -2.23 | -2.13 | -2.57 | -0.91 | dB | trimmed |
+| S11, greatest over the band, low gain | <= -8 stretch | -13.14 | -10.95 | -10.98 | -16.18 | dB | trimmed |
+| Noise figure at 2.44 GHz, low gain | | 8.88 | 9.86 | 8.23 | 7.26 | dB | trimmed |
+| Low-gain compression, gain at -40 dBm less gain at -20 dBm | -1 to +1 stretch | 0.29 | 0.28 | 0.58 | 0.33 | dB | main |
 | IIP3, low gain (`make low-gain` on commit 514c58f) | | -5.16 | -5.32 | -8.96 | -5.62 | dBm | iip3 |
-| Supply power, high gain | <= 10 at tt | 4.77 | 3.93 | 2.59 | 5.57 | mW | main |
-| Supply power, low gain | | 2.63 | 2.18 | 1.42 | 3.07 | mW | main |
+| Supply power, high gain | <= 10 at tt | 4.10 | 3.52 | 2.52 | 4.72 | mW | main |
+| Supply power, low gain | | 2.26 | 1.95 | 1.38 | 2.60 | mW | main |
 | Trim code error of the tester's procedure in the time domain | <= 1 | 0 | 0 | 0 | 0 | steps | trim |
-| Model's trimmed gain at 2.44 GHz against the transistors | <= 1 | 0.004 | 0.009 | 0.005 | 0.015 | dB | model |
-| Transient gain after supply ramp, and after power-down | >= 14 | 19.48 | 18.11 | 17.46 | 21.48 | dB | main |
-| Supply current with pd asserted | <= 1 | 0.0035 | 0.0060 | 0.0007 | 0.0014 | uA | main |
-| Least mu, 0.1 to 10 GHz, both modes | >= 1 | 1.0123 | 1.0113 | 1.0104 | 1.0135 | | stability |
-| Least mu, 10 to 20 GHz, both modes | >= 1 | 1.0058 | 1.0058 | 1.0051 | 1.0059 | | stability |
-| Tuning span | >= 8 | 8.35 | 8.60 | 8.64 | 8.08 | % | tune |
-| Least and greatest tank step | 18 to 36 | 19.89, 33.07 | 19.37, 32.19 | 19.47, 32.42 | 19.81, 33.86 | MHz | tune |
-| Centre frequency at code 8 against 2.4425 GHz | <= 100 stretch at tt | 181.2 | 304.8 | 301.1 | 50.2 | MHz | tune |
+| Model's trimmed gain at 2.44 GHz against the transistors | <= 1 | 0.002 | 0.007 | 0.005 | 0.010 | dB | model |
+| Transient gain after supply ramp, and after power-down | >= 14 | 18.88 | 18.53 | 18.21 | 20.85 | dB | main |
+| Supply current with pd asserted | <= 1 | 0.0081 | 0.0127 | 0.0054 | 0.0055 | uA | main |
+| Least mu, 0.1 to 10 GHz, both modes | >= 1 | 1.0146 | 1.0135 | 1.0125 | 1.0158 | | stability |
+| Least mu, 10 to 20 GHz, both modes | >= 1 | 1.0069 | 1.0069 | 1.0061 | 1.0069 | | stability |
+| Tuning span | >= 8 | 8.49 | 8.79 | 8.83 | 8.17 | % | tune |
+| Least and greatest tank step | 18 to 36 | 20.98, 34.46 | 20.46, 34.05 | 20.58, 34.37 | 21.43, 34.69 | MHz | tune |
+| Centre frequency at code 8 against 2.4425 GHz | <= 100 stretch at tt | 83.4 | 208.7 | 204.2 | 48.9 | MHz | tune |
 
-Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 3.21 dB, over the 2.5 dB design target. That figure, the tuning span of 7.85 % at two crossings, the two stretch rows missed at tt, the gate-drive target and the low-gain gain under device mismatch (-4.05 dB in one of ten fixed-seed samples at ss_cold, from the bias reference's current) stand in `signoff/pending`, which CI prints. The core's area is 39372 um2.
+Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 3.21 dB, over the 2.5 dB design target. That figure, the tuning span of 7.85 % at two crossings, the noise-figure stretch row missed at tt, the gate-drive target and the low-gain gain under device mismatch (-4.05 dB in one of ten fixed-seed samples at ss_cold, from the bias reference's current) stand in `signoff/pending`, which CI prints. The core's area is 48280 um2.
 
 ## 3 Layout
 
