@@ -226,7 +226,7 @@ ss_cold    -0.31   -0.32   +0.24   -0.00
 ff_cold    -0.30   -0.16   +0.14   +0.01
 =========  ======  ======  ======  ======
 
-The departures are in percent. The units of bits 0 to 2 are a little larger than the rest, because those bits carry more fixed parasitic per unit (switch edges, gate and bias wiring). The open shunt switch adds its junction and overlap capacitance to the tank in high gain.
+The departures are in percent. With 20 mismatch samples of the pair, sinks and bank at each corner (run I at tt and ``signoff sim signoff/ophrys_tank.toml tune --samples 20`` at the other three corners on the same commit), the least step is 20.44 MHz (ss_hot), the largest 34.74 MHz (ff_cold), the span at ff_cold 8.16 % or more, and every bit stays within 0.52 % of its binary weight. The units of bits 0 to 2 are a little larger than the rest, because those bits carry more fixed parasitic per unit (switch edges, gate and bias wiring). The open shunt switch adds its junction and overlap capacitance to the tank in high gain.
 
 5 Noise-figure convention
 =========================
@@ -386,7 +386,7 @@ Blocks that did not change in the low-gain change draw the same geometry as befo
 10 Release state
 ================
 
-Runs D to H are on commit 514c58f and run I on commit fc3cc4e, all on the extracted core. Run D is ``signoff run --release`` on both configurations, run E is ``make crossings`` (section 4.2 and the crossings document), run F is ``make low-gain``, run G is ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` and run H is ``make records``. Commit 743c0cf and later changed no circuit or drawn geometry: a KLayout XOR of every cell against run D's GDS is empty, and the later changes are documents, the crossings configuration, a tightened project stretch row and the layout scripts' shared procedures.
+Runs D to H are on commit 514c58f and runs I and J on commit fc3cc4e, all on the extracted core. Run D is ``signoff run --release`` on both configurations, run E is ``make crossings`` (section 4.2 and the crossings document), run F is ``make low-gain``, run G is ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` and run H is ``make records``. Commit 743c0cf and later changed no circuit or drawn geometry: a KLayout XOR of every cell against run D's GDS is empty, and the later changes are documents, the crossings configuration, a tightened project stretch row and the layout scripts' shared procedures.
 
 Run D is ``signoff run --release`` on both configurations on commit 514c58f, with the figures of section 4. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 27 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 14 min 43 s of wall time and 82 core-minutes on 8 cores: 21 of 21 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (12.02 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.87 dB at ss_cold) and the coil loss placed in parallel by the model row (34.08 dB at ss_cold). The bank unit left off its switch is caught by LVS in the core's run.
 
@@ -403,6 +403,6 @@ ophrys_tank                SIGNOFF PASS           SIGNOFF PASS
 
 CI runs ``make check``, which runs the same configurations without the release bars and prints the pending list. No row of the specification is open. The pending list holds the figures still missed that no locked row gates, each with its best figure:
 
-- The tuning span at the crossings of ss, 1.62 V and -40 C with cap low (``make crossings``, run E) is 7.85 % with res low and 7.86 % with res high, against 8 %. The largest step at ff_cold leaves no room to widen the span.
-- The low-gain gain spreads 3.21 dB over the four corners and the seven crossings, against the design target of 2.5 dB (section 4.2).
+- The tuning span at the crossings of ss, 1.62 V and -40 C with cap low is 7.93 % with res low and 7.94 % with res high, against 8 % (run J, ``signoff sim`` of ``tune`` at the seven crossings on commit fc3cc4e). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.72 MHz, which leaves no room to widen the span.
+- The low-gain gain spread 3.21 dB over the four corners and the seven crossings in run E, against the design target of 2.5 dB (section 4.2).
 - The stretch row of the noise figure reads 4.27 dB against 4 dB at tt (run I).

@@ -163,13 +163,13 @@ The unit side is in um, the frequencies in GHz, the span in percent and the step
 4 Targets still missed
 ======================
 
-The figures below are missed on the extracted core in run D (``signoff run --release`` on commit 514c58f) and run E (``make crossings`` on the same commit). Every row of the specification is met at every corner, and the low-gain row, missed before the low-gain change, is met at every corner and crossing (-2.66 to +0.54 dB).
+The figures below are missed on the extracted core in run I (``signoff run`` on commit fc3cc4e), in run J (``signoff sim`` of ``tune`` at the seven crossings on the same commit), or, where named, in run D (``signoff run --release`` on commit 514c58f) and run E (``make crossings`` on the same commit). Every row of the specification is met at every corner, and the low-gain row, missed before the low-gain change, is met at every corner and crossing (-2.66 to +0.54 dB).
 
-- The low-gain gain spreads 3.21 dB over the four corners and the seven crossings against the design target of 2.5 dB (2.57 dB over the four corners alone). The resistor corner still moves it 1.1 to 1.45 dB, because the moderately inverted pair's Gm falls faster than 1/R of the reference while only about two thirds of the load follows R. Three attempts at the spread are recorded in section 1: the start-up sense device (the supply share), a reference built of the shunt's unit (wider, reverted) and the shunt unit's length (centres the window, does not narrow it).
+- The low-gain gain spread 3.21 dB over the four corners and the seven crossings in run E against the design target of 2.5 dB (2.57 dB over the four corners alone, and 1.66 dB over the four corners in run I). The resistor corner still moves it 1.1 to 1.45 dB, because the moderately inverted pair's Gm falls faster than 1/R of the reference while only about two thirds of the load follows R. Three attempts at the spread are recorded in section 1: the start-up sense device (the supply share), a reference built of the shunt's unit (wider, reverted) and the shunt unit's length (centres the window, does not narrow it).
 - With device mismatch the low-gain gain reads -4.05 dB in one of ten fixed-seed samples at ss_cold (``signoff sim`` of ``trimmed`` with 10 samples a corner, run G), under the -4 dB limit that the locked row holds at the corners without mismatch; the high-gain gain falls to 15.51 dB in the same samples. The constant-gm reference current varies 13.6 % (standard deviation, ``op`` of the schematic at ss_cold, seeds 1 to 10), because its I R drop is only 57 mV there; the PMOS copies after it add about 4.5 % each. Not mended yet.
-- The tuning span is 7.85 % and 7.86 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 %.
-- The gate drive is 1.53 at ff_cold, under the 1.6 target, while it is 1.65 at tt and 1.72 at ss_hot (``trimmed`` bench).
-- The noise figure stretch row of 4 dB at tt reads 4.23 dB. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
+- The tuning span is 7.93 % and 7.94 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 % (run J, 7.85 % and 7.86 % in run E). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.70 and 35.72 MHz in the same run, against 36 MHz, so a wider span there has no step margin to take.
+- The gate drive is 1.54 at ff_cold in run I, under the 1.6 target, while it is 1.65 at tt and 1.73 at ss_hot (``trimmed`` bench).
+- The noise figure stretch row of 4 dB at tt reads 4.27 dB in run I. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
 
 5 Corners run for the tank
 ==========================

@@ -62,7 +62,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Least and greatest tank step | 18 to 36 | 20.98, 34.46 | 20.46, 34.05 | 20.58, 34.37 | 21.43, 34.69 | MHz | tune |
 | Centre frequency at code 8 against 2.4425 GHz | <= 100 stretch at tt | 83.4 | 208.7 | 204.2 | 48.9 | MHz | tune |
 
-Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 3.21 dB, over the 2.5 dB design target. That figure, the tuning span of 7.85 % at two crossings, the noise-figure stretch row missed at tt, the gate-drive target and the low-gain gain under device mismatch (-4.05 dB in one of ten fixed-seed samples at ss_cold, from the bias reference's current) stand in `signoff/pending`, which CI prints. The core's area is 48280 um2.
+Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spread 3.21 dB before the band was raised, over the 2.5 dB design target. That figure, the tuning span of 7.93 % at two crossings, the noise-figure stretch row missed at tt, the gate-drive target and the low-gain gain under device mismatch (-4.05 dB in one of ten fixed-seed samples at ss_cold, from the bias reference's current) stand in `signoff/pending`, which CI prints. The core's area is 48280 um2.
 
 ## 3 Layout
 
