@@ -111,7 +111,7 @@ ff_cold    ff       1.98 V  -40 C   res, cap low
 4.1 Specification rows
 ----------------------
 
-The table below gives every row of the specification with its limit and its worst value over the corners where it is judged. Mismatch rows take fixed-seed samples of the pair, sinks and bank at tt.
+The table below gives every row of the specification with its limit and its worst value over the corners where it is judged. Mismatch rows take fixed-seed samples of the pair, sinks and bank at tt, and the low-gain mismatch row takes 10 samples of the pair, sinks, bank and bias at every corner.
 
 =============================================  ============  ========  ============  ======
 Row                                            Limit         Worst     Where         Unit
@@ -130,6 +130,8 @@ Greatest tank step (step_max)                  <= 36         34.69     ff_cold  
 Least step, 20 mismatch samples                >= 18         20.95     tt            MHz
 Greatest step, 20 mismatch samples             <= 36         34.51     tt            MHz
 Gain in band, 10 mismatch samples              >= 14         18.48     tt            dB
+Low-gain gain, 10 mismatch samples a corner    -4 to +2      -2.81     ss_cold       dB
+                                                             -0.78     ff_cold       dB
 Model against transistors (model)              <= 1          0.010     ff_cold       dB
 Transient gain, typical (main_typical)         >= 14         18.88     tt            dB
 Transient gain after supply ramp (main)        >= 14         18.22     ss_cold       dB
@@ -142,7 +144,7 @@ Drawn core area (area)                         reported      48280              
 
 Every binding row is met at every corner. The centre stretch row is met, and the noise-figure stretch row is missed at tt and stands in the pending list.
 
-The project adds the rows below, judged the same way at every corner. The first four gate CI; the last three are stretch rows, printed met or missed.
+The project adds the rows below, judged the same way at every corner. The first four and the last gate CI. The next four are stretch rows, printed met or missed, the last of them the high-gain gain in band of the low-gain row's mismatch samples (gain_mismatch_corners). The sink current spread is judged at tt on the extracted core. On the schematic, with 20 samples at each corner (run N, section 10), it reads 2.04 % at tt, 1.82 % at ss_hot, 2.64 % at ss_cold and 2.39 % at ff_cold.
 
 =============================================  ============  ========  ============  ======
 Project row                                    Limit         Worst     Where         Unit
@@ -155,6 +157,8 @@ Low-gain gain, centred (gain_low_centred)      -3 to +1      -2.57     ss_cold  
                                                              -0.91     ff_cold       dB
 Low-gain S11 in band (s11_low)                 <= -8         -10.95    ss_hot        dB
 Compression at -20 dBm (lg_compression)        -1 to +1      0.58      ss_cold       dB
+High-gain gain, low-gain samples (stretch)     >= 14         17.90     ss_cold       dB
+Sink current spread, 20 samples (sink_spread)  <= 3          1.81      tt            %
 =============================================  ============  ========  ============  ======
 
 4.2 Figures at every corner
@@ -177,7 +181,7 @@ Low-gain gain in the transient, -40 dBm        -2.22   -2.13   -2.57    -0.91   
 S11 in band, low gain                          -13.14  -10.95  -10.98   -16.18   dB
 Noise figure, low gain                         8.88    9.86    8.23     7.26     dB
 Low-gain compression, -40 to -20 dBm           0.29    0.28    0.58     0.33     dB
-IIP3, low gain (make low-gain, run F)          -5.16   -5.32   -8.96    -5.62    dBm
+IIP3, low gain (make low-gain, run L)          -6.15   -5.96   -9.11    -6.69    dBm
 Input common mode, high gain                   0.498   0.522   0.576    0.558    V
 Input common mode, low gain                    0.536   0.563   0.607    0.586    V
 Output common mode, high gain                  1.793   1.613   1.615    1.973    V
@@ -195,9 +199,9 @@ Gate drive \|v(gp) - v(inp)\| / \|v(inp)\|     1.65    1.73    1.74     1.54
 
 In low gain the sinks keep half of the high-gain current, so the pair stays in moderate inversion, its Gm follows the constant-gm reference's 1/R more closely than in weak inversion, and the input stays matched (S11 of -10.95 dB or less). The shunt of 14 parallel res_high_po units a half and a 70 um pfet switch loads the tank, so the gain is Gm (R_sh/2 || RL) and follows the ratio of two resistors of the same type. The gain falls slightly with a larger input: the gain at -20 dBm lies 0.28 to 0.58 dB under the gain at -40 dBm (the project's stretch row lg_compression, within 1 dB either way), where the weakly inverted pair of the earlier design expanded by up to 1.46 dB. The supply power in low gain is taken over 100 ns before the low-gain tone of the ``main`` bench, and in high gain before the first tone. Settling is the time after the edge until the supply current stays within 2 % of its settled value (``main`` bench); the low-gain windows open 700 ns after hg falls. The output common-mode ratio is the common-mode output over the differential output, and shows how closely the drawn halves match. The extracted capacitance from outn to gp, and from outp to gn, is 1.26 fF beside the drawn 20 fF neutralising capacitors.
 
-The low-gain gain spreads 1.66 dB over the four corners in run I, against 2.57 dB in run D, before the bias block was redrawn and the band raised. Over the four corners and the seven crossings of the crossings document (run E, before the raise) it spread 3.21 dB, from -2.66 dB at ss, 1.62 V, -40 C with res high and cap low to +0.54 dB at ff, 1.98 V, -40 C with res low and cap high, which missed the design target of 2.5 dB and stands in the pending list. The resistor corner still moves it 1.1 to 1.45 dB: by the sizes, about two thirds of the shunt (its poly halves, not the switch's 30 Ohm) follows R, and the tank's own loss does not, while the moderately inverted pair's Gm falls faster than 1/R of the reference (about R^-1.3, inferred from the resistor-corner figures). Device mismatch moves it too: over the 10 fixed-seed samples of run D at tt it reads -2.45 to +0.08 dB (standard deviation 0.76 dB), and over 10 samples a corner at the other corners (run G, ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` on commit 514c58f) it reads -2.51 to -0.01 dB at ss_hot, -4.05 to -0.47 dB at ss_cold and -1.21 to +1.63 dB at ff_cold (standard deviations 0.75, 1.08 and 0.85 dB). One sample of ten at ss_cold falls under -4 dB. The locked low-gain row is judged at the corners without mismatch, and no row judges it with mismatch; the figure stands in the pending list. The same samples move the high-gain gain in band to 15.51 dB at the least (ss_cold, standard deviation 0.84 dB), against 14 dB, and the low-gain S11 to -9.17 dB at the greatest (ss_cold). Both modes move together because the bias currents do: ``op`` runs of the schematic at ss_cold with the kit's mismatch on (seeds 1 to 10, scratch decks not kept) put the constant-gm reference current at 6.04 to 9.21 uA against 7.31 uA without mismatch (13.6 % standard deviation), while the two PMOS copies after it vary 4.8 % and 4.5 % and the NMOS mirror into the sinks 1.5 %. The reference's I R drop is only 57 mV at ss_cold, so a few millivolts of threshold mismatch between its devices move its current by up to a quarter. A reference with more I R drop and larger devices is the next work. In run I, which has the bias block's matched reference, the locked gain_low_mismatch row reads -2.81 to -0.78 dB over 10 samples at each of the four corners.
+The low-gain gain spreads 1.66 dB over the four corners in run I. Over the four corners and the seven crossings of the crossings document (run J) it spreads 2.31 dB, from -2.90 dB at ss, 1.62 V, -40 C with res high and cap low to -0.59 dB at ff, 1.98 V, -40 C with res low and cap high, within the design target of 2.5 dB (3.21 dB in runs D and E, before the bias block was matched). The resistor corner moves it 0.87 to 1.08 dB: by the sizes, about two thirds of the shunt (its poly halves, not the switch's 30 Ohm) follows R, and the tank's own loss does not, while the pair's Gm follows 1/R of the reference closely, because the reference's small device runs at the pair's current per square and length. Device mismatch of the pair, sinks, bank and bias moves it by -2.81 to -0.78 dB over 10 fixed-seed samples at each corner (run I, locked row gain_low_mismatch), where the old reference of K = 4 gave -4.05 dB in one sample at ss_cold (run G, on commit 514c58f). The same samples keep the high-gain gain in band at 17.90 dB or more (ss_cold). Both modes move together because the bias currents do. The constant-gm reference now runs at K of about 160 with an I R drop of 134 mV at ss_cold, and its mirrors are long, so the sink current varies 1.8 to 2.6 % (standard deviation over mean, 20 samples a corner, run N on the schematic).
 
-IIP3 in low gain was run outside CI with ``make low-gain`` on commit 514c58f (run F, 3 min 40 s of wall time on four cores), as the ``iip3`` bench with hg = 0 on the extracted core. The bench trims in the mode it runs in, and picked code 3 at tt and code 7 at ff_cold (1 and 5 in high gain) and code 0 at the slow corners, so these figures are at the low-gain pick, while the macro keeps the high-gain code in use. The IIP3 row of the specification holds for high gain. In low gain, with half the current in the pair, the IIP3 is 4.9 to 5.8 dB lower than in high gain (-8.96 dBm at ss_cold, still above the -12 dBm of the row), while its gain is about 20 dB lower.
+IIP3 in low gain was run outside CI with ``make low-gain`` on commit 86c6fae (run L, 5 min 6 s of wall time on four workers), as the ``iip3`` bench with hg = 0 on the extracted core. The bench trims in the mode it runs in, and picked code 7 at tt and code 11 at ff_cold (4 and 9 in high gain) and code 1 at the slow corners, as in high gain, so these figures are at the low-gain pick, while the macro keeps the high-gain code in use. The IIP3 row of the specification holds for high gain. In low gain, with half the current in the pair, the IIP3 is 4.7 to 5.6 dB lower than in high gain (-9.11 dBm at ss_cold, still above the -12 dBm of the row), while its gain is about 20 dB lower.
 
 4.3 Tank
 --------
@@ -236,7 +240,7 @@ The noise figure is taken from ngspice's .noise analysis of the whole macro, ref
 6 Typical curves
 ================
 
-The curves below come from the data files that the benches wrote in run D (section 10) on the extracted core, and were drawn by ``make plots`` (``ophrys/curves.py``). The shaded band is 2.405 to 2.480 GHz.
+The curves below come from the data files that the benches wrote in run K (section 10) on the extracted core, and were drawn by ``make plots`` (``ophrys/curves.py``). The shaded band is 2.405 to 2.480 GHz.
 
 .. figure:: curves/gain_codes.png
 
@@ -291,24 +295,24 @@ Refusals                               a missing, non-finite or flat reading
 Flag                                   an end code (0 or 15) is reported
 =====================================  ==================================================
 
-The bank's switch nodes are held through resistors of up to 400 kOhm, and bit 3 turns on at the step from code 7 to code 8, so the wait was set by measurement at ss_hot: the reading at the wait differs from the same burst read at three times the wait by 0.14 dB with 200 ns, 0.08 dB with 250 ns and 0.05 dB with 300 ns. Each burst's amplitude is found by a least-squares fit of a sine, a cosine and an offset at the tone's frequency over the simulator's own time points (``ophrys/burst.py``). The test time counts the analog procedure only and leaves out the tester's own set-up.
+The bank's switch nodes are held through resistors of up to 400 kOhm, and bit 3 turns on at the step from code 7 to code 8, so the wait was set by measurement at ss_hot: the reading at the wait differs from the same burst read at three times the wait by 0.14 dB with 200 ns, 0.08 dB with 250 ns and 0.05 dB with 300 ns. With the raised band, the same comparison at 300 ns reads 0.080 dB at ss_hot in run K, within the 0.1 dB of the project's row trim_settle. Each burst's amplitude is found by a least-squares fit of a sine, a cosine and an offset at the tone's frequency over the simulator's own time points (``ophrys/burst.py``). The test time counts the analog procedure only and leaves out the tester's own set-up.
 
-The bench compares the pick with the exhaustive AC sweep of the same macro on the same criterion, run in the same ngspice session. The table below gives its results in run D.
+The bench compares the pick with the exhaustive AC sweep of the same macro on the same criterion, run in the same ngspice session. The table below gives its results in run K (section 10).
 
 ========================================  ======  ======  =======  =======  =====
 Figure                                    tt      ss_hot  ss_cold  ff_cold  Unit
 ========================================  ======  ======  =======  =======  =====
-Code picked in the transient              1       0       0        5
-Code of the exhaustive AC sweep           1       0       0        5
+Code picked in the transient              4       1       1        9
+Code of the exhaustive AC sweep           4       1       1        9
 Code error (row trim, at most 1)          0       0       0        0        steps
-End code                                  no      yes     yes      no
-Reading at the wait against 3 x wait      0.027   0.049   0.036    0.012    dB
-Noiseless reading against AC, worst       0.097   0.122   0.113    0.086    dB
+End code                                  no      no      no       no
+Reading at the wait against 3 x wait      0.039   0.080   0.056    0.008    dB
+Noiseless reading against AC, worst       0.088   0.137   0.128    0.073    dB
 Tester's time                             5.18    5.18    5.18     5.18     us
-Time points of the transient              113138  105136  114715   122903
+Time points of the transient              121961  115174  124728   128535
 ========================================  ======  ======  =======  =======  =====
 
-The second reading agrees within 0.1 dB at every corner (the project's row trim_settle), which shows that the wait is long enough. The transient reads about 0.1 dB under the AC sweep on every code alike, from the simulator's step size, so the pick is not moved. At the slow corners the pick is code 0, an end code, because the band lies above the tank's range there (section 4.3). The gain row is still met there.
+The second reading agrees within 0.1 dB at every corner (the project's row trim_settle), which shows that the wait is long enough. The transient reads about 0.1 dB under the AC sweep on every code alike, from the simulator's step size, so the pick is not moved. No corner picks an end code (section 4.3).
 
 The long record of section 8.3 runs the procedure on the model over 1000 seeded draws of bank unit mismatch and reading noise at each corner.
 
@@ -334,45 +338,45 @@ The trim on the model uses the tester's criterion on Vout/Es at the three tones.
 8.2 Agreement
 -------------
 
-The ``model`` bench runs the core's two-port and the whole macro in one ngspice session a corner and compares the model's trimmed gain at 2.44 GHz with the macro's AC gain at the same code, in high gain with the shunt open. The table below gives its results in run D.
+The ``model`` bench runs the core's two-port and the whole macro in one ngspice session a corner and compares the model's trimmed gain at 2.44 GHz with the macro's AC gain at the same code, in high gain with the shunt open. The table below gives its results in run K (section 10).
 
 ========================================  ======  ======  =======  =======  =====
 Figure                                    tt      ss_hot  ss_cold  ff_cold  Unit
 ========================================  ======  ======  =======  =======  =====
-Model's trim code                         1       0       0        5
-Macro's exhaustive trim code              1       0       0        5
-Gain at 2.44 GHz, model                   19.480  18.115  17.497   21.487   dB
-Gain at 2.44 GHz, transistors             19.476  18.124  17.502   21.472   dB
-Error (row model, at most 1)              0.004   0.009   0.005    0.015    dB
-Tank frequency of code 8, model           2.2371  2.1157  2.1193   2.3655   GHz
-Gain peak of code 8, model                2.2611  2.1375  2.1413   2.3922   GHz
-Gain peak of code 8, transistors          2.2613  2.1377  2.1414   2.3923   GHz
-Noise figure, model formula               4.37    5.03    4.03     3.77     dB
-Noise figure, transistors                 4.23    5.11    3.85     3.32     dB
-gamma (fitted)                            1.11    1.94    1.10     0.52
-Sink term (fitted)                        0.61    0.61    0.44     0.59
+Model's trim code                         4       1       1        9
+Macro's exhaustive trim code              4       1       1        9
+Gain at 2.44 GHz, model                   18.869  18.508  18.211   20.853   dB
+Gain at 2.44 GHz, transistors             18.867  18.515  18.215   20.843   dB
+Error (row model, at most 1)              0.002   0.007   0.005    0.010    dB
+Tank frequency of code 8, model           2.3361  2.2125  2.2166   2.4661   GHz
+Gain peak of code 8, model                2.3590  2.2336  2.2382   2.4913   GHz
+Gain peak of code 8, transistors          2.3591  2.2338  2.2383   2.4914   GHz
+Noise figure, model formula               4.36    5.06    4.03     3.69     dB
+Noise figure, transistors                 4.27    5.19    3.86     3.27     dB
+gamma (fitted)                            1.20    2.05    1.13     0.56
+Sink term (fitted)                        0.55    0.57    0.43     0.53
 ========================================  ======  ======  =======  =======  =====
 
-The model row is met at every corner with more than 60 times margin, because the closure is exact for a linear network and the core's two-port holds everything that the model does not state. The tank frequency where the susceptance crosses zero lies 22 to 27 MHz under the gain peak, because the tank's loaded Q is only about 5 and the coil's series loss turns into a parallel conductance that falls with frequency. The model's own gain peak agrees with the transistors' within 0.1 MHz. The noise formula reads 0.15 to 0.45 dB above the transistors at three corners, because its 4 Rs/RL term assumes a matched input with Gm = 1/Rs. The figure is printed and is not a row.
+The model row is met at every corner with about 100 times margin, because the closure is exact for a linear network and the core's two-port holds everything that the model does not state. The tank frequency where the susceptance crosses zero lies 21 to 25 MHz under the gain peak, because the tank's loaded Q is only about 5 and the coil's series loss turns into a parallel conductance that falls with frequency. The model's own gain peak agrees with the transistors' within 0.1 MHz. The noise formula reads 0.09 to 0.42 dB above the transistors at three corners, because its 4 Rs/RL term assumes a matched input with Gm = 1/Rs. The figure is printed and is not a row.
 
-The planted fault ``tests/faults/coil_parallel_loss.patch`` places the coil's loss resistor across the inductor. The model keeps the stated coil, so the model row catches it: the error is 33.0 to 34.1 dB over the corners in run D.
+The planted fault ``tests/faults/coil_parallel_loss.patch`` places the coil's loss resistor across the inductor. The model keeps the stated coil, so the model row catches it: the error is 33.4 to 35.1 dB over the corners in run K.
 
 8.3 Long records
 ----------------
 
-The records below run outside CI with ``make records``, on commit 514c58f (run H), in 5 min 44 s of wall time on 8 cores. They are written by ``ophrys/records.py`` into the two included tables, which are generated files.
+The records below run outside CI with ``make records``, on commit 86c6fae (run M), in 7 min 19 s of wall time on 8 cores. They are written by ``ophrys/records.py`` into the two included tables, which are generated files.
 
 The first record takes the core's two-port at every combination of 1.62, 1.80 and 1.98 V and -40, 27 and 85 C, for the tt process, for ss with res and cap high and for ff with res and cap low (the ``model`` bench with ``--at``), and gives the model's trim code, its gain at 2.44 GHz and least in band at that code, the tank frequency and the gain peak of code 8 against 2.4425 GHz, and the peak of the trimmed code against 2.4425 GHz.
 
 .. include:: records_operating.rst
 
-The trimmed gain stays at 16.86 dB or more over the whole grid, with the least at ss, 1.62 V and -40 C. Supply and temperature move the tank by 5.5 to 9.4 MHz at a process corner, more than before the shunt (under 3 MHz in ``make records`` on commit 1017cca). The shunt's open switch and poly are the new parts on the outputs and likely the cause, which no run has isolated. The trim code still does not change with them, and the centre error is set by the process and the passives. At ss with res and cap high the band lies above code 0 at every supply and temperature (the trimmed peak 72.7 to 81.9 MHz under 2.4425 GHz), so the trim ends at code 0. Every point met the gain row. The same runs also compare the model with the transistors at every point, and the model row was met at all 27 points (0.0012 to 0.031 dB).
+The trimmed gain stays at 17.76 dB or more over the whole grid, with the least at ff, 1.62 V and 85 C. Supply and temperature move the tank by 6.3 to 10.6 MHz at a process corner. At tt the band's centre falls between codes 4 and 5, so the trim picks code 5 at -40 C and code 4 or 5 elsewhere, and the trimmed peak lies 0.6 to 28.9 MHz above 2.4425 GHz. At ss with res and cap high the trim picks code 1 at every supply and temperature, off the end code (the trimmed peak 3.6 MHz under to 6.3 MHz over 2.4425 GHz), and at ff with res and cap low it picks code 9. Every point met the gain row. The same runs also compare the model with the transistors at every point, and the model row was met at all 27 points (0.0004 to 0.021 dB).
 
-The second record trims the model 1000 times at each locked corner, each time with a new seeded draw of every bank and fixed unit (the kit's MIM area mismatch, 4.7e-3 um / sqrt(area), about 32 aF a 3.4 um unit at tt) and the tester's reading noise of 0.05 dB rms with 0.1 dB steps. The code error is counted against the exhaustive pick of the same draw without reading noise, and the gain is the least in band at the picked code.
+The second record trims the model 1000 times at each locked corner, each time with a new seeded draw of every bank and fixed unit (the kit's MIM area mismatch, 4.7e-3 um / sqrt(area), about 31 aF a 3.28 um unit at tt) and the tester's reading noise of 0.05 dB rms with 0.1 dB steps. The code error is counted against the exhaustive pick of the same draw without reading noise, and the gain is the least in band at the picked code.
 
 .. include:: records_mismatch.rst
 
-No draw of any corner missed by two codes or more, and no draw lost the gain row. At ff_cold, 109 of 1000 draws picked a code next to the exhaustive one, where the reading noise decides between two codes whose weakest readings lie close together; the least in-band gain over the 1000 draws is still within 0.01 dB of the median (21.26 against 21.27 dB). At tt no draw missed the exhaustive code. The unit mismatch itself is too small to move a code: one unit of 32 aF on a side of about 1 pF shifts the tank by about 0.04 MHz, against steps of 19.5 MHz or more. The slow corners pick the end code 0 in every draw, as the transistors do.
+No draw of any corner missed by two codes or more, and no draw lost the gain row. Where two codes give nearly the same weakest reading, the reading noise decides between them: at tt (codes 4 and 5) 694 of 1000 draws picked the code next to the exhaustive one, at ss_hot (codes 0 and 1) 481, of which 250 picked the end code 0, and at ff_cold 18. The least in-band gain over the 1000 draws is still within 0.16 dB of the median at every corner (18.23 against 18.33 dB at ss_hot). At ss_cold no draw missed the exhaustive code. The unit mismatch itself is too small to move a code: one unit of 31 aF on a side of about 0.9 pF shifts the tank by about 0.04 MHz, against steps of 20.4 MHz or more.
 
 9 Layout and area
 =================
@@ -386,23 +390,34 @@ Blocks that did not change in the low-gain change draw the same geometry as befo
 10 Release state
 ================
 
-Runs D to H are on commit 514c58f and runs I and J on commit fc3cc4e, all on the extracted core. Run D is ``signoff run --release`` on both configurations, run E is ``make crossings`` (section 4.2 and the crossings document), run F is ``make low-gain``, run G is ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` and run H is ``make records``. Commit 743c0cf and later changed no circuit or drawn geometry: a KLayout XOR of every cell against run D's GDS is empty, and the later changes are documents, the crossings configuration, a tightened project stretch row and the layout scripts' shared procedures.
+Every run named here is on the extracted core. Runs D to H are on commit 514c58f, before the bias block was matched and the band raised, and are kept for comparison: run D is ``signoff run --release`` on both configurations, run E is ``make crossings``, run F is ``make low-gain``, run G is ``signoff sim signoff/ophrys_tank.toml trimmed --corner ss_hot,ss_cold,ff_cold --samples 10`` and run H is ``make records``.
 
-Run D is ``signoff run --release`` on both configurations on commit 514c58f, with the figures of section 4. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 27 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 14 min 43 s of wall time and 82 core-minutes on 8 cores: 21 of 21 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (12.02 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.87 dB at ss_cold) and the coil loss placed in parallel by the model row (34.08 dB at ss_cold). The bank unit left off its switch is caught by LVS in the core's run.
+The present design was run as below. Commit 86c6fae holds the same circuits and drawn geometry as commit fc3cc4e, and adds only documents and the pending list.
 
-Run I is ``signoff run`` of both configurations on commit fc3cc4e, after the tank band was raised (section 4.3), with the figures of section 4. ``signoff/ophrys_tank.toml`` ran with ``-j 2`` and ended SIGNOFF PASS in 60 min 15 s of wall time and 111 core-minutes: 23 of 23 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (13.20 dB at ss_cold), the shunt's switch driven by the wrong phase by the gain row (1.66 dB at ss_cold) and the coil loss placed in parallel by the model row (35.06 dB at ss_hot). ``signoff/ophrys_core.toml`` ended SIGNOFF PASS, with the bank unit left off its switch caught by LVS.
+===  ========  ==========================================================================
+Run  Commit    Command
+===  ========  ==========================================================================
+I    fc3cc4e   ``signoff run`` of both configurations, ``-j 2`` for ``ophrys_tank``
+J    86c6fae   ``make crossings`` (the crossings document)
+K    86c6fae   ``signoff run --release`` of both configurations
+L    86c6fae   ``make low-gain``
+M    86c6fae   ``make records``
+N    86c6fae   ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic``
+===  ========  ==========================================================================
 
-The table below gives the verdicts of both runs.
+Run K is the release. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, the LEF abstract, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 31 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 20 min 45 s of wall time and 123 core-minutes on 8 cores: 23 of 23 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (13.20 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.66 dB at ss_cold) and the coil loss placed in parallel by the model row (35.06 dB at ss_hot). The bank unit left off its switch is caught by LVS in the core's run. Every figure that run K wrote into its table of values equals the figure of run I within 0.1 %, so the figures of section 4 hold for both.
 
-=========================  =====================  ==============
-Configuration              Run D, with --release  Run I
-=========================  =====================  ==============
-ophrys_core                SIGNOFF PASS           SIGNOFF PASS
-ophrys_tank                SIGNOFF PASS           SIGNOFF PASS
-=========================  =====================  ==============
+The table below gives the verdicts.
+
+=========================  =====================  =====================  ==============
+Configuration              Run D, with --release  Run K, with --release  Run I
+=========================  =====================  =====================  ==============
+ophrys_core                SIGNOFF PASS           SIGNOFF PASS           SIGNOFF PASS
+ophrys_tank                SIGNOFF PASS           SIGNOFF PASS           SIGNOFF PASS
+=========================  =====================  =====================  ==============
 
 CI runs ``make check``, which runs the same configurations without the release bars and prints the pending list. No row of the specification is open. The pending list holds the figures still missed that no locked row gates, each with its best figure:
 
-- The tuning span at the crossings of ss, 1.62 V and -40 C with cap low is 7.93 % with res low and 7.94 % with res high, against 8 % (run J, ``signoff sim`` of ``tune`` at the seven crossings on commit fc3cc4e). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.72 MHz, which leaves no room to widen the span.
-- The low-gain gain spread 3.21 dB over the four corners and the seven crossings in run E, against the design target of 2.5 dB (section 4.2).
+- The tuning span at the crossings of ss, 1.62 V and -40 C with cap low is 7.93 % with res low and 7.94 % with res high, against 8 % (run J). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.72 MHz, which leaves no room to widen the span.
 - The stretch row of the noise figure reads 4.27 dB against 4 dB at tt (run I).
+- The pair's gate drive reads 1.54 at ff_cold against the design target of 1.6 (run I). No row of the specification judges it.

@@ -5,7 +5,7 @@ ophrys-tank design review
 1 Findings
 ==========
 
-The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). Run D is ``signoff run --release`` on both configurations on commit 514c58f (extracted core, with the low-gain shunt drawn), and run E is ``make crossings`` (``tune``, ``trimmed`` and ``main`` at the seven crossings) on the same commit. The rows R10 to R14 come from the review of the first cut, R15 and R16 from the review of the drawn core, and L1 to L4 from the review of the low-gain change; D1 records the design chosen for low gain.
+The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). Run D is ``signoff run --release`` on both configurations on commit 514c58f (extracted core, with the low-gain shunt drawn), and run E is ``make crossings`` (``tune``, ``trimmed`` and ``main`` at the seven crossings) on the same commit. Run I is ``signoff run`` of both configurations on commit fc3cc4e (extracted core, with the matched bias and the raised band), run J is ``make crossings`` on commit 86c6fae, which holds the same circuits, run K is ``signoff run --release`` of both configurations on commit 86c6fae, and run N is ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic`` on the same commit. The rows R10 to R14 come from the review of the first cut, R15 and R16 from the review of the drawn core, L1 to L4 from the review of the low-gain change and B1 to B5 from the review of the margins change; D1 records the design chosen for low gain.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The plan of the macro was reviewed before design by reading it against the speci
    * - R16
      - The bank sits about five codes low, so the slow corners trim at the end code 0 and the centre stretch row is missed.
      - medium
-     - Not fixed in this change. The shunt's switch adds off capacitance, which was met by removing two fixed unit pairs (21 now), so the bank sits about where it did (code 8 at 2.261 GHz at tt against 2.272 GHz in run C): end code 0 at ss_hot and ss_cold and code 5 at ff_cold.
+     - Not fixed in this change. The shunt's switch adds off capacitance, which was met by removing two fixed unit pairs (21 now), so the bank sits about where it did (code 8 at 2.261 GHz at tt against 2.272 GHz in run C): end code 0 at ss_hot and ss_cold and code 5 at ff_cold. The band was raised later with B1: code 8 at 2.359 GHz at tt and codes 4, 1, 1 and 9 in run I.
      - ``tune`` and ``trimmed`` at every corner in run D: code 8 lies 181.2 MHz under 2.4425 GHz at tt (stretch row centre, missed and listed), the ``trim`` bench flags the end code at ss_hot and ss_cold. Run E: end code 0 at three of the seven crossings.
    * - L1
      - A quarter of the high-gain current cannot carry -20 dBm at the cold corners: about 1 to 1.3 dB of compression and S11 of -7 to -8 dB at ss_cold with res high.
@@ -126,3 +126,28 @@ The plan of the macro was reviewed before design by reading it against the speci
      - high
      - Chosen: the plan's design (architecture, sections 1, 3, 4 and 5), half of the high-gain current in moderate inversion, so Gm follows 1/R of the constant-gm reference more closely than in weak inversion (about R^-1.3 as built), and a switched res_high_po shunt across the tank, Av = Gm (R_sh/2 || RL). It keeps the input near a match and the pair out of compression at -20 dBm (L1). Other ways were not built: a lower current alone is the weak-inversion design of R15, and a switched attenuator at the input would add its switches' loss and capacitance to the input in high gain, where the noise figure has 0.39 dB of margin at ss_hot.
      - The rows of R15, L1 and L3. The planted fault ``tests/faults/shunt_wrong_phase.patch`` (the switch driven by the wrong phase of the decode, shunt closed in high gain) is caught by the gain row in run D: 1.87 dB at ss_cold.
+   * - B1
+     - The band cannot be raised to 2.38 to 2.47 GHz within the locked step and span rows, and the bits are 2.5 to 3.6 % off their binary weights in the largest step.
+     - high
+     - Bits 0 to 2 have units of their own, a little larger (3.36, 3.31 and 3.30 um against 3.28 um), because they carry more fixed parasitic per unit. Then the unit was cut from 3.40 to 3.28 um and the fixed pairs from 21 to 19, which raises code 8 from 2.261 to 2.359 GHz at tt. Three unit sides and two probes with 18 pairs are recorded in the failures document, section 1.
+     - ``tune`` at every corner in run I: bit departures -0.38 to +0.25 % (within 0.52 % over 20 mismatch samples at each corner), span 8.49, 8.79, 8.83 and 8.17 %, steps 20.46 to 34.69 MHz (34.74 MHz with mismatch at ff_cold), code 8 83.4 MHz under 2.4425 GHz at tt (stretch row centre, met). ``trimmed`` and ``trim`` in run I: codes 4, 1, 1 and 9, code error 0. Run J: codes 1 to 9 at the crossings, none an end code. The span at the two ss, cap-low crossings (7.93 and 7.94 %) is missed and listed, and the ff, cap-high crossings reach 35.72 MHz.
+   * - B2
+     - Cutting the non-tracking capacitance lowers the reachable band, and halving the shunt's switch raises the low gain by about 2.2 dB.
+     - medium
+     - The shunt's 70 um switch and the fixed layout around the bank were kept. The non-tracking capacitance, estimated from f(0) of run I at tt, ss_hot and ff_cold with 4 nH a side and the MIM factors of the review's fit (1.168 and 0.854), is about 0.32 to 0.34 pF a side. It is an estimate, not a separate measurement.
+     - ``tune`` at cap high and cap low in runs I and J (f(0) 2.473 to 2.738 GHz over the corners). ``gain_low`` in run I: -2.23, -2.13, -2.57 and -0.91 dB.
+   * - B3
+     - At K = 4 the bias budget does not reach 3 %: the reference's pair offset and its own mirror inside the loop give 3.5 to 3.8 %.
+     - medium
+     - A constant-gm reference of K about 160, its large device (1280/1 um) in weak inversion and its small device (16/2 um) at the low-gain pair's current per square, so I R is 134 mV at ss_cold (166 mV at tt), and every mirror after it with L of 2 or 3 um. The bias block was redrawn with the reference's devices interleaved and the mirrors in common-centroid groups with dummies.
+     - ``bias`` in run N: sink current spread (standard deviation over mean, 20 samples) 2.04 % at tt, 1.82 % at ss_hot, 2.64 % at ss_cold and 2.39 % at ff_cold, and 1.81 % at tt on the extracted core in run I (project row sink_spread, 3 %). ``gain_low_mismatch`` in run I: -2.81 to -0.78 dB over 10 samples at each corner, against -4.05 dB in run G.
+   * - B4
+     - A lower gm/I in the shared PMOS mirrors takes XPrep out of saturation at ss_hot.
+     - medium
+     - The mirrors reach about 1 % by area at the old current density rather than by a lower gm/I: L of 2 or 3 um and W L of 64 to 384 um2, apart from the trim DAC's bit devices. XPrep sits 44 mV from triode at ss_hot (37 mV before, ``op`` of the schematic, scratch deck not kept).
+     - ``trimmed`` at ss_hot in run I: gate drive 1.73, noise figure 5.19 dB against 5.5 dB. ``bias`` in run N: room above vg 162 mV or more at ss_hot and 134 mV or more at ss_cold over 20 samples.
+   * - B5
+     - A strongly inverted reference stops tracking the moderately inverted low-gain pair.
+     - medium-low
+     - As B3: the reference's small device runs at the pair's current per square and length.
+     - ``gain_low`` at the four corners in run I and the seven crossings in run J: 2.31 dB of spread (-2.90 to -0.59 dB), within the 2.5 dB target (3.21 dB in runs D and E). The resistor corner moves it 0.87 to 1.08 dB (crossings document, section 3).

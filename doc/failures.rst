@@ -71,6 +71,12 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - The sink current varied 16.6 % (standard deviation over the mean, 20 fixed-seed mismatch samples, ``bias`` bench on the schematic at ss_cold), and the low-gain gain read -4.05 dB in one of ten samples at ss_cold on the extracted core.
      - The constant-gm reference ran at K = 4 with an I R drop of only 57 mV at ss_cold, so the offset of its pair moved the current by about 2 dV / (I R), an error of its own PMOS mirror reached the current doubled inside the loop, and the 0.5 um mirrors after it added about 4.5 % each.
      - A reference at K of about 160, its large device (1280/1 um, 128 fingers) in weak inversion and its small device (16/2 um) at the low-gain pair's current per square, so I R is n VT ln K (134 mV at ss_cold, 166 mV at tt) and a mirror error inside the loop is divided by about ln K. Every mirror after it has L of 2 or 3 um and about 1 % of mismatch by area at the old current density, which keeps XPrep 44 mV from triode at ss_hot (37 mV before). The ``bias`` bench then reads 1.94 % (ss_hot) to 2.71 % (ss_cold) over 20 samples. The split at ss_cold, from the same samples, is 2.14 % in the reference, 1.07 % in the copy, 1.02 % in the trim DAC, 1.15 % from the distribution to the base master and 0.92 % from the master to the sink. Three sizes were tried first with scratch decks on the schematic, not kept: K = 100 at L of 2 um needed 3200 um2 of reference device and put 28 pF on vp; a small device of 8/1 um left 3.77 % in the reference alone; a large device of 800/1 um gave only 120 mV of I R at ss_cold. A 0.35 um wide reference resistor gave 2.77 % and no gain, so the shunt unit's width of 1.41 um was kept.
+   * - The tank could not reach the band at the capacitor-high corners: f(0) was 2.361 to 2.386 GHz at ss_hot, ss_cold and the cap-high crossings, so the trim picked the end code 0 there, and code 8 lay 181.2 MHz under 2.4425 GHz at tt, over the 100 MHz stretch row (run D, extracted core, 3.4 um units and 21 fixed pairs).
+     - The band had been set with 2 MHz of room under 36 MHz at ff_cold and about 0.1 % of span there, and the fixed MIM carried more capacitance than that margin needs. The bits were also 2.5 to 3.6 % off their binary weights, which cost about 1 MHz of the largest step. At a given span the largest step is a fixed share of f(0) (about 1.25 % at a span of 8.09 %), so it is f(0) at ff_cold, 5.2 % above tt, that the 36 MHz row bounds.
+     - Bits 0 to 2 got units of their own, a little larger, which puts every bit within 0.4 % of its binary weight at every corner. Then the unit was cut and two fixed pairs removed (19 pairs), which keeps the ratio of bank to total capacitance while cutting the total. The unit side was chosen from the three sizes below; 3.28 um is kept (code 8 at 2.359 GHz at tt, f(0) 2.473 GHz at ss_hot, trim codes 1 to 9 at every corner and crossing).
+   * - One fixed pair fewer (18 pairs, 3.24 um units) put the largest step at 35.83 MHz at ff_cold and 35.70 MHz at tt (span 8.27 % and 8.61 %, f(8) 2.4019 GHz at tt), under 1 MHz from the 36 MHz row. 18 pairs with 3.20 um units (bits 3.28, 3.23 and 3.22 um), which lowers the span again, gave 35.62 MHz at ff_cold and 35.52 MHz at tt (span 8.19 % and 8.53 %, f(8) 2.4184 GHz at tt). ``tune`` without mismatch on the extracted core, probes not kept.
+     - Removing a pair both raises the band (about 1.3 %) and widens the span, so the largest step grows by about 4 %. A smaller unit takes back span but raises the band further, and 3.20 um is the least unit the array is drawn for.
+     - 19 pairs are kept. The mismatch rows need about 1 MHz of room under 36 MHz at ff_cold.
    * - Raising the band with a 3.24 um unit (3.32, 3.27 and 3.26 um for bits 0 to 2) and 19 fixed unit pairs put code 8 at 2.376 GHz at tt, but left a span of only 8.09 % at ff_cold (``tune`` at four corners, extracted core).
      - At ff_cold the largest step is about f0 times the span over 6.45, so with that step held under 36 MHz a higher band can only be bought with span. The capacitance that does not track the MIM (about 0.38 pF a side) is largest in proportion there, where the MIM is low.
      - A 3.28 um unit (3.36, 3.31 and 3.30 um for bits 0 to 2) with the same 19 pairs gives back 16 MHz of band for span: code 8 at 2.359 GHz at tt, a span of 8.17 % and a largest step of 34.69 MHz at ff_cold. A 3.32 um unit reached 8.24 % but put code 8 at 2.343 GHz, 0.35 MHz inside the centre row. The three sizes are compared in the table below.
@@ -163,10 +169,8 @@ The unit side is in um, the frequencies in GHz, the span in percent and the step
 4 Targets still missed
 ======================
 
-The figures below are missed on the extracted core in run I (``signoff run`` on commit fc3cc4e), in run J (``signoff sim`` of ``tune`` at the seven crossings on the same commit), or, where named, in run D (``signoff run --release`` on commit 514c58f) and run E (``make crossings`` on the same commit). Every row of the specification is met at every corner, and the low-gain row, missed before the low-gain change, is met at every corner and crossing (-2.66 to +0.54 dB).
+The figures below are missed on the extracted core in run I (``signoff run`` on commit fc3cc4e) or run J (``make crossings`` on commit 86c6fae, which holds the same circuits). Every row of the specification is met at every corner, the low-gain row is met under mismatch at every corner (-2.81 to -0.78 dB over 10 samples a corner in run I), and the low-gain gain spreads 2.31 dB over the four corners and the seven crossings, within the design target of 2.5 dB (3.21 dB before the bias block was matched, run E).
 
-- The low-gain gain spread 3.21 dB over the four corners and the seven crossings in run E against the design target of 2.5 dB (2.57 dB over the four corners alone, and 1.66 dB over the four corners in run I). The resistor corner still moves it 1.1 to 1.45 dB, because the moderately inverted pair's Gm falls faster than 1/R of the reference while only about two thirds of the load follows R. Three attempts at the spread are recorded in section 1: the start-up sense device (the supply share), a reference built of the shunt's unit (wider, reverted) and the shunt unit's length (centres the window, does not narrow it).
-- With device mismatch the low-gain gain reads -4.05 dB in one of ten fixed-seed samples at ss_cold (``signoff sim`` of ``trimmed`` with 10 samples a corner, run G), under the -4 dB limit that the locked row holds at the corners without mismatch; the high-gain gain falls to 15.51 dB in the same samples. The constant-gm reference current varies 13.6 % (standard deviation, ``op`` of the schematic at ss_cold, seeds 1 to 10), because its I R drop is only 57 mV there; the PMOS copies after it add about 4.5 % each. Not mended yet.
 - The tuning span is 7.93 % and 7.94 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 % (run J, 7.85 % and 7.86 % in run E). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.70 and 35.72 MHz in the same run, against 36 MHz, so a wider span there has no step margin to take.
 - The gate drive is 1.54 at ff_cold in run I, under the 1.6 target, while it is 1.65 at tt and 1.73 at ss_hot (``trimmed`` bench).
 - The noise figure stretch row of 4 dB at tt reads 4.27 dB in run I. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.

@@ -39,3 +39,10 @@ The crossings (``make crossings``, seven crossings, three benches) run outside C
 Run D, ``signoff run --release`` on commit 514c58f on the 8-core development machine, took 14 min 43 s of wall time and 82 core-minutes for ``signoff/ophrys_tank.toml`` (the rows 750 s, the three planted faults 133 s) and 27 s for ``signoff/ophrys_core.toml``. The ``main`` transient now keeps 82,000 to 96,000 time points a corner, against 35,781 before, because its deck sets trtol=0.05 and its low-gain windows open 700 ns after hg falls. The single benches were not timed alone on this commit.
 
 On the same commit, outside CI: the ``main`` bench of ``make crossings`` at the seven crossings took 4 min 42 s of wall time on seven workers, ``make low-gain`` (the ``iip3`` bench in low gain at four corners) 3 min 40 s on four workers, ``make records`` 5 min 44 s on 8 cores, and ``trimmed`` with 10 mismatch samples at three corners (run G, 30 runs) 1 min 14 s on 8 workers.
+
+4 After the margins change
+==========================
+
+Run K, ``signoff run --release`` on commit 86c6fae on the 8-core development machine, took 20 min 45 s of wall time and 123 core-minutes for ``signoff/ophrys_tank.toml`` (the rows 1064 s, the three planted faults 180 s) and 31 s for ``signoff/ophrys_core.toml``. The rows now include ``trimmed`` with 10 mismatch samples at all four corners (40 runs, for the low-gain mismatch row and its high-gain stretch row) and ``bias`` with 20 samples, and the ``trim`` transient keeps 115,000 to 129,000 time points a corner. The ``main`` bench alone at ss_cold and tt on two workers took 6 min 9 s of wall time on commit 89db12f.
+
+On the same commit, outside CI: ``make crossings`` (run J, three benches at seven crossings) took 8 min 34 s of wall time on seven workers, ``make low-gain`` (run L) 5 min 6 s on four workers, and the ``bias`` bench with 20 samples at four corners on the schematic (run N) 33 s on two workers.

@@ -46,10 +46,11 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Noise figure at 2.44 GHz, high gain | <= 5.5 (4 stretch at tt) | 4.27 | 5.19 | 3.86 | 3.27 | dB | trimmed |
 | IIP3, tones at 2.440 and 2.445 GHz, high gain | >= -12 | -0.63 | -1.25 | -3.92 | -1.14 | dBm | iip3 |
 | Low-gain gain at 2.44 GHz | -4 to +2 (-3 to +1 stretch) | -2.23 | -2.13 | -2.57 | -0.91 | dB | trimmed |
+| Low-gain gain, least and greatest of 10 mismatch samples | -4 to +2 | -2.42, -2.11 | -2.33, -2.01 | -2.81, -2.39 | -1.13, -0.78 | dB | trimmed |
 | S11, greatest over the band, low gain | <= -8 stretch | -13.14 | -10.95 | -10.98 | -16.18 | dB | trimmed |
 | Noise figure at 2.44 GHz, low gain | | 8.88 | 9.86 | 8.23 | 7.26 | dB | trimmed |
 | Low-gain compression, gain at -40 dBm less gain at -20 dBm | -1 to +1 stretch | 0.29 | 0.28 | 0.58 | 0.33 | dB | main |
-| IIP3, low gain (`make low-gain` on commit 514c58f) | | -5.16 | -5.32 | -8.96 | -5.62 | dBm | iip3 |
+| IIP3, low gain (`make low-gain` on commit 86c6fae, run L) | | -6.15 | -5.96 | -9.11 | -6.69 | dBm | iip3 |
 | Supply power, high gain | <= 10 at tt | 4.10 | 3.52 | 2.52 | 4.72 | mW | main |
 | Supply power, low gain | | 2.26 | 1.95 | 1.38 | 2.60 | mW | main |
 | Trim code error of the tester's procedure in the time domain | <= 1 | 0 | 0 | 0 | 0 | steps | trim |
@@ -62,11 +63,11 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Least and greatest tank step | 18 to 36 | 20.98, 34.46 | 20.46, 34.05 | 20.58, 34.37 | 21.43, 34.69 | MHz | tune |
 | Centre frequency at code 8 against 2.4425 GHz | <= 100 stretch at tt | 83.4 | 208.7 | 204.2 | 48.9 | MHz | tune |
 
-Every row of the specification is met on the extracted core at all four corners. In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spread 3.21 dB before the band was raised, over the 2.5 dB design target. That figure, the tuning span of 7.93 % at two crossings, the noise-figure stretch row missed at tt, the gate-drive target and the low-gain gain under device mismatch (-4.05 dB in one of ten fixed-seed samples at ss_cold, from the bias reference's current) stand in `signoff/pending`, which CI prints. The core's area is 48280 um2.
+Every row of the specification is met on the extracted core at all four corners, the low-gain row also under device mismatch (-2.81 to -0.78 dB over 10 fixed-seed samples a corner). In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 2.31 dB, within the 2.5 dB design target. The trim picks codes 1 to 9 at every corner and crossing, none of them an end code. The tuning span of 7.93 % at two crossings, the noise-figure stretch row missed at tt and the gate-drive target stand in `signoff/pending`, which CI prints. The core's area is 48280 um2.
 
 ## 3 Layout
 
-The core is drawn from the kit's device generators by Magic scripts in `layout/`: one Tcl file a block (bias, pair and sinks, bank and fixed tank, low-gain shunt), a short file of shared drawing helpers and a top file that places the blocks. It is clean in KLayout's and Magic's DRC and matches its schematic in LVS. It measures 151.1 x 260.6 um (39372 um2). The tuning bank sits at the top with its p and n halves mirrored about the centre line and a column of switches between them, the shunt under it with its switch on the centre line, the common-gate pair and its sinks in the middle, and the bias generator at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. `layout/xor.py` compares the blocks of two drawn cores layer by layer in KLayout; the datasheet, section 9, gives its result against the layout before the low-gain change.
+The core is drawn from the kit's device generators by Magic scripts in `layout/`: one Tcl file a block (bias, pair and sinks, bank and fixed tank, low-gain shunt), a short file of shared drawing helpers and a top file that places the blocks. It is clean in KLayout's and Magic's DRC and matches its schematic in LVS. It measures 150.6 x 320.6 um (48280 um2). The tuning bank sits at the top with its p and n halves mirrored about the centre line and a column of switches between them, the shunt under it with its switch on the centre line, the common-gate pair and its sinks in the middle, and the bias generator at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. `layout/xor.py` compares the blocks of two drawn cores layer by layer in KLayout; the datasheet, section 9, gives its result against the layout before the low-gain change.
 
 ![Layout of ophrys_core](doc/layout.png)
 
@@ -74,7 +75,7 @@ The core is drawn from the kit's device generators by Magic scripts in `layout/`
 
 The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. Four planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row), the low-gain shunt's switch driven by the wrong phase of the decode (the gain row) and the coil's loss resistor placed in parallel (the model row).
 
-The release bars, `signoff run --release`, were run on commit 514c58f (run D): both `signoff/ophrys_core.toml` and `signoff/ophrys_tank.toml` ended SIGNOFF PASS.
+The release bars, `signoff run --release`, were run on commit 86c6fae (run K), which holds the circuits and layout of run I: both `signoff/ophrys_core.toml` (with the LEF abstract checked) and `signoff/ophrys_tank.toml` ended SIGNOFF PASS, the latter in 20 min 45 s of wall time on 8 cores.
 
 The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
 
