@@ -130,7 +130,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - The band cannot be raised to 2.38 to 2.47 GHz within the locked step and span rows, and the bits are 2.5 to 3.6 % off their binary weights in the largest step.
      - high
      - Bits 0 to 2 have units of their own, a little larger (3.36, 3.31 and 3.30 um against 3.28 um), because they carry more fixed parasitic per unit. Then the unit was cut from 3.40 to 3.28 um and the fixed pairs from 21 to 19, which raises code 8 from 2.261 to 2.359 GHz at tt. Three unit sides and two probes with 18 pairs are recorded in the failures document, section 1.
-     - ``tune`` at every corner in run I: bit departures -0.38 to +0.25 % (within 0.52 % over 20 mismatch samples at each corner), span 8.49, 8.79, 8.83 and 8.17 %, steps 20.46 to 34.69 MHz (34.74 MHz with mismatch at ff_cold), code 8 83.4 MHz under 2.4425 GHz at tt (stretch row centre, met). ``trimmed`` and ``trim`` in run I: codes 4, 1, 1 and 9, code error 0. Run J: codes 1 to 9 at the crossings, none an end code. The span at the two ss, cap-low crossings (7.93 and 7.94 %) is missed and listed, and the ff, cap-high crossings reach 35.72 MHz.
+     - ``tune`` at every corner in run I: bit departures -0.38 to +0.25 % (within 0.52 % over 20 mismatch samples at each corner), span 8.49, 8.79, 8.83 and 8.17 %, steps 20.46 to 34.69 MHz (34.74 MHz with mismatch at ff_cold), code 8 83.4 MHz under 2.4425 GHz at tt (stretch row centre, met). ``trimmed`` and ``trim`` in run I: codes 4, 1, 1 and 9, code error 0. Run J: codes 1 to 9 at the crossings, none an end code. The span at the two ss, cap-low crossings (7.93 and 7.94 %) is missed and listed, and the ff, cap-high crossings reach 35.72 MHz. ``stability`` and ``stability_wide`` in run K, at codes 0 and 15 and at the trimmed code in high gain and at the trimmed code in low gain: least mu 1.0125 and 1.0061 (ss_cold).
    * - B2
      - Cutting the non-tracking capacitance lowers the reachable band, and halving the shunt's switch raises the low gain by about 2.2 dB.
      - medium
@@ -140,7 +140,7 @@ The plan of the macro was reviewed before design by reading it against the speci
      - At K = 4 the bias budget does not reach 3 %: the reference's pair offset and its own mirror inside the loop give 3.5 to 3.8 %.
      - medium
      - A constant-gm reference of K about 160, its large device (1280/1 um) in weak inversion and its small device (16/2 um) at the low-gain pair's current per square, so I R is 134 mV at ss_cold (166 mV at tt), and every mirror after it with L of 2 or 3 um. The bias block was redrawn with the reference's devices interleaved and the mirrors in common-centroid groups with dummies.
-     - ``bias`` in run N: sink current spread (standard deviation over mean, 20 samples) 2.04 % at tt, 1.82 % at ss_hot, 2.64 % at ss_cold and 2.39 % at ff_cold, and 1.81 % at tt on the extracted core in run I (project row sink_spread, 3 %). ``gain_low_mismatch`` in run I: -2.81 to -0.78 dB over 10 samples at each corner, against -4.05 dB in run G.
+     - ``bias`` in run N: sink current spread (standard deviation over mean, 20 samples) 2.04 % at tt, 1.82 % at ss_hot, 2.64 % at ss_cold and 2.39 % at ff_cold, and 1.81 % at tt on the extracted core in run I (project row sink_spread, 3 %). ``gain_low_mismatch`` in run I: -2.81 to -0.78 dB over 10 samples at each corner, against -4.05 dB in run G. ``main`` in run I: start-up and restart rows met, supply current within 2 % 184 to 230 ns after hg falls and 322 to 596 ns after pd is released (588 ns or less at the crossings in run J), against the 0.7 to 1.1 us that the review estimated.
    * - B4
      - A lower gm/I in the shared PMOS mirrors takes XPrep out of saturation at ss_hot.
      - medium
