@@ -206,7 +206,7 @@ IIP3 in low gain was run outside CI with ``make low-gain`` on commit 86c6fae (ru
 4.3 Tank
 --------
 
-The tank frequencies below come from the ``tune`` bench of run I (section 10), as the peak of the gain of each code. The bank unit is 3.28 um (3.36, 3.31 and 3.30 um for bits 0 to 2) and the fixed tank holds 19 unit pairs. Code 8 lies 83.4 MHz under 2.4425 GHz at tt, and the trim picks code 4 at tt, code 1 at ss_hot and ss_cold and code 9 at ff_cold, so no corner ends on an end code.
+The tank frequencies below come from the ``tune`` bench of run I (section 10), as the peak of the gain of each code. The bank unit is 3.28 um (3.36, 3.31 and 3.30 um for bits 0 to 2) and the fixed tank holds 19 unit pairs. Code 8 lies 83.4 MHz under 2.4425 GHz at tt, and the trim picks code 4 at tt, code 1 at ss_hot and ss_cold and code 9 at ff_cold, so no corner ends on an end code. At the seven crossings of the crossings document (run J) it picks code 4 at ff, 1.62 V, 85 C with typical passives, code 1 at the three crossings with cap high and code 9 at the three with cap low.
 
 =========  =======  =======  =======  ======  ==========  ==========
 Corner     f(0)     f(8)     f(15)    Span    Least step  Most step
