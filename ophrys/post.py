@@ -24,19 +24,23 @@ class PostError(Exception):
 # Data files
 # ------------------------------------------------------------------------------
 
+def read_lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    try:
+        return path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"{path}: cannot read ({error})") from None
+
+
 def load_table(path, names, minimum_rows=1):
     """Read a wrdata file (one header line, then rows) into one array per name.
 
     The columns are taken by position, so the file must hold exactly
     len(names) columns.  A numeric first line is read as data.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path}: no such file")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"{path}: cannot read ({error})") from None
+    lines = read_lines(path)
 
     rows = []
     header_seen = False

@@ -41,13 +41,10 @@ class ViewError(Exception):
 
 def parameter_kind(path):
     """'y' or 'z', from the header line, which must name the columns in order."""
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"{path}: no such file")
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ViewError(f"{path}: cannot read ({error})") from None
+        lines = post.read_lines(path)
+    except post.PostError as error:
+        raise ViewError(str(error)) from None
     header = next((line.split() for line in lines if line.strip()), None)
     if header is None:
         raise ViewError(f"{path}: empty file")
