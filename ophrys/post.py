@@ -86,10 +86,25 @@ def check_increasing(path, name, values):
 # Two-tone IIP3
 # ------------------------------------------------------------------------------
 
-def tone_amplitudes(time, signal, frequencies, start, stop):
-    """Peak amplitudes (V) at the given frequencies over [start, stop].
+def distinct_times(path, table):
+    """The table with repeated time points dropped, in time order."""
+    if np.any(np.diff(table["time"]) < 0):
+        raise PostError(f"{path}: column time runs backwards")
 
-    Every frequency must complete a whole number of periods in the window.
+    # Steps under a femtosecond print as a repeated time, and only the first
+    # row of each is kept.
+    time, first = np.unique(table["time"], return_index=True)
+    if len(time) < 2:
+        raise PostError(f"{path}: fewer than 2 distinct times")
+    return {name: values[first] for name, values in table.items()}
+
+
+def phasors(time, signal, frequencies, start, stop):
+    """Complex amplitudes c of c exp(j 2 pi f t) over [start, stop].
+
+    A real cosine of amplitude A reads A/2 at +f.  Every frequency must
+    complete a whole number of periods in the window, and a negative
+    frequency needs a complex signal.
     """
     if not stop > start:
         raise PostError(f"window [{start:g}, {stop:g}] is empty")
@@ -102,17 +117,20 @@ def tone_amplitudes(time, signal, frequencies, start, stop):
         raise PostError(f"window [{start:g}, {stop:g}] s lies outside the record "
                         f"[{time[0]:g}, {time[-1]:g}] s")
 
+    complex_signal = np.iscomplexobj(signal)
     bins = []
     for frequency in frequencies:
+        if frequency < 0 and not complex_signal:
+            raise PostError(f"{frequency:g} Hz is negative, which needs a complex signal")
         cycles = frequency * span
-        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6:
+        if (frequency == 0 and not complex_signal) or abs(cycles - round(cycles)) > 1e-6:
             raise PostError(f"{frequency:g} Hz does not fit a whole number of periods "
                             f"in {span:g} s")
         bins.append(int(round(cycles)))
 
     # Nyquist for the third harmonics
     inside = np.count_nonzero((time >= start) & (time <= stop))
-    needed = 6 * max(bins)
+    needed = max(6 * max(abs(index) for index in bins), 2)
     if inside < needed:
         raise PostError(f"{inside} points in the window, at least {needed} needed")
 
@@ -122,23 +140,25 @@ def tone_amplitudes(time, signal, frequencies, start, stop):
     spline = scipy.interpolate.CubicSpline(time[first:last], signal[first:last])
     count = 1 << math.ceil(math.log2(inside))
     grid = start + span * np.arange(count) / count
-    spectrum = scipy.fft.rfft(spline(grid))
+    if complex_signal:
+        spectrum = scipy.fft.fft(spline(grid))
+    else:
+        spectrum = scipy.fft.rfft(spline(grid))
 
-    return np.array([2 * abs(spectrum[index]) / count for index in bins])
+    # the grid starts at start, so each bin is turned back to time zero
+    frequencies = np.array(frequencies, dtype=float)
+    return spectrum[bins] / count * np.exp(-2j * np.pi * frequencies * start)
+
+
+def tone_amplitudes(time, signal, frequencies, start, stop):
+    """Peak amplitudes (V) at the given frequencies over [start, stop]."""
+    return 2 * np.abs(phasors(time, signal, frequencies, start, stop))
 
 
 def measure_iip3(path, f1, f2, pin_dbm, start, stop):
     table = load_table(path, ("time", "v_out"), minimum_rows=2)
+    table = distinct_times(path, table)
     time, vout = table["time"], table["v_out"]
-    if np.any(np.diff(time) < 0):
-        raise PostError(f"{path}: column time runs backwards")
-
-    # Steps under a femtosecond print as a repeated time, and only the first
-    # row of each is kept.
-    time, first = np.unique(time, return_index=True)
-    vout = vout[first]
-    if len(time) < 2:
-        raise PostError(f"{path}: fewer than 2 distinct times")
 
     low, high = 2 * f1 - f2, 2 * f2 - f1
     if f1 == f2 or low <= 0:
