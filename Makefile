@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all deps typical layout layout-png views tune-crossings crossings records low-gain plots check test signoff lock clean
+.PHONY: all deps typical layout layout-png views tune-crossings crossings records low-gain plots rx-band check test signoff lock clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -74,11 +74,21 @@ check: deps test layout signoff
 test: deps
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# The receiver's four transients run beside the LNA's configurations, which
+# leave cores idle during their long benches. Its log is printed when it ends.
+RX_CONFIG := signoff/ophrys_rx.toml
+
 signoff: deps
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@signoff run $(RX_CONFIG) -j 4 > build/signoff-rx.log 2>&1 & rx=$$!; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml|$(RX_CONFIG)) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	wait $$rx || status=1; \
+	cat build/signoff-rx.log; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Longer runs, outside CI
@@ -133,3 +143,12 @@ low-gain: deps
 
 plots: deps
 	python3 -m ophrys.curves build/signoff/ophrys_tank/spec doc/curves
+
+# Receiver gain over the band at every corner: the LO and both tones move
+# together by each shift, with the trim code of the band.
+RX_SHIFTS := -35e6,-20e6,0,20e6,35e6
+
+rx-band: deps layout
+	-signoff sim $(RX_CONFIG) receiver --corner tt,ss_hot,ss_cold,ff_cold --at shift=$(RX_SHIFTS) \
+	  --samples 0 -j 8 --out build/rx-band > build/rx-band.log 2>&1
+	python3 -m ophrys.curves build/rx-band/spec/receiver doc/curves --band

@@ -4,6 +4,7 @@
 
 .include ../cells/ophrys_tank.spice
 .include fixture.spice
+.include load.spice
 
 * Each side's DC current is read from the drop across its coil's loss resistor
 .control

@@ -4,6 +4,7 @@
 
 .include ../cells/ophrys_tank.spice
 .include fixture.spice
+.include load.spice
 .include trim_sweep.spice
 
 * 50.3 mV of EMF a tone is -25 dBm available from the 100 Ohm source

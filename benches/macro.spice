@@ -10,17 +10,6 @@ Xdut  inp inn outp outn hg pd code3 code2 code1 code0 trim2 trim1 trim0
 
 .include balun.spice
 
-.param r_mixer=2k c_mixer=100f mixer_noisy=1
-
-* ------------------------------------------------------------------------------
-* Mixer load
-* ------------------------------------------------------------------------------
-* mixer_noisy=0 leaves the mixer's own noise out, for the two-port noise figure
-Rmixp   outp  vdd   {r_mixer}  noisy={mixer_noisy}
-Rmixn   outn  vdd   {r_mixer}  noisy={mixer_noisy}
-Cmixp   outp  vdd   {c_mixer}
-Cmixn   outn  vdd   {c_mixer}
-
 * ------------------------------------------------------------------------------
 * Control pins
 * ------------------------------------------------------------------------------

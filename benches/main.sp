@@ -4,6 +4,7 @@
 
 .include ../cells/ophrys_tank.spice
 .include macro.spice
+.include load.spice
 .include settings.spice
 .include trim_sweep.spice
 

@@ -4,6 +4,7 @@
 
 .include ../cells/ophrys_tank.spice
 .include fixture.spice
+.include load.spice
 .include trim_sweep.spice
 
 * ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 .include ../cells/ophrys_tank.spice
 .include fixture.spice
+.include load.spice
 
 * The peak of each code comes from a 5 MHz sweep, then a parabola through three
 * points 2 MHz apart around the largest reading. Every point of both sweeps has

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -169,6 +170,36 @@ def two_tone(run, out, start=100e-9, stop=300e-9, step=4e-12):
     save(figure, out / "two_tone.png")
 
 
+def receiver_band(values, out):
+    """Receiver gain to I against the RF tone, one curve a corner."""
+    if not values.is_file():
+        raise CurveError(f"{values}: no such file")
+    points = {}
+    with values.open() as handle:
+        for row in csv.DictReader(handle):
+            if row.get("bench") != "receiver" or row.get("figure") != "gain_i_if1_db":
+                continue
+            try:
+                shift = float(row["shift"])
+                gain = float(row["value"])
+            except (KeyError, ValueError):
+                raise CurveError(f"{values}: garbled row {row}") from None
+            points.setdefault(row["corner"], []).append((2.440e9 + shift, gain))
+    if not points:
+        raise CurveError(f"{values}: no receiver gain rows")
+
+    figure, axes = new_axes("RF tone (GHz)", "Gain to I (dB)")
+    shade_band(axes)
+    for corner in CORNERS:
+        if corner not in points:
+            raise CurveError(f"{values}: no receiver gain at {corner}")
+        frequency, gain = np.array(sorted(points[corner])).T
+        axes.plot(frequency / 1e9, gain, marker="o", markersize=3, label=corner)
+    axes.axhline(14, color="0.4", linewidth=0.8, linestyle="--")
+    axes.legend(fontsize=8)
+    save(figure, out / "receiver_band.png")
+
+
 PLOTS = (gain_codes, tuning, noise_figure, match, two_tone)
 
 
@@ -176,10 +207,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="curves")
     parser.add_argument("run", help="the spec folder of a sign-off run")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--band", action="store_true",
+                        help="run is the values.csv of make rx-band; draw the receiver's band curve")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        if arguments.band:
+            receiver_band(Path(arguments.run), out)
+            return 0
         for plot in PLOTS:
             plot(arguments.run, out)
     except CurveError as error:

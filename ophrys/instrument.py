@@ -145,6 +145,7 @@ def write_deck(path, header, netlist, root, schedule, tone_dbm=TONE_DBM):
         f".include {Path(netlist).resolve()}",
         f".include {root / 'cells' / 'ophrys_tank.spice'}",
         f".include {root / 'benches' / 'macro.spice'}",
+        f".include {root / 'benches' / 'load.spice'}",
         "",
         ".param code=0",
         ".param code_b3={floor(code/8)}                 code_b2={floor(code/4)-2*floor(code/8)}",
@@ -373,7 +374,8 @@ class SpiceInstrument:
     def simulate(self):
         for path in (self.header, self.netlist,
                      self.root / "cells" / "ophrys_tank.spice",
-                     self.root / "benches" / "macro.spice"):
+                     self.root / "benches" / "macro.spice",
+                     self.root / "benches" / "load.spice"):
             if not path.is_file():
                 raise InstrumentError(f"{path}: no such file")
         if not self.run_dir.is_dir():

@@ -103,6 +103,7 @@ def write_deck(path, header, netlist, root, pair, sinks):
         f".include {Path(netlist).resolve()}",
         f".include {root / 'cells' / 'ophrys_tank.spice'}",
         f".include {root / 'benches' / 'fixture.spice'}",
+        f".include {root / 'benches' / 'load.spice'}",
         "",
         "* " + "-" * 78,
         "* Core alone",
@@ -282,7 +283,7 @@ def peak_frequency(frequency, level_db):
 
 def measure(run_dir, header, netlist, root):
     for path in (header, netlist, root / "cells" / "ophrys_tank.spice",
-                 root / "benches" / "fixture.spice"):
+                 root / "benches" / "fixture.spice", root / "benches" / "load.spice"):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
     if not run_dir.is_dir():
