@@ -36,7 +36,7 @@ Vpd     dpd  0    pwl(0 {vdd} 450n {vdd} 451n 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save rfp rfn bbip bbin bbqp bbqn i(Vip)
+save rfp rfn bbip bbin bbqp bbqn i(Vip) xmix.g0 vdd
 
 * 50 ns to settle, one 400 ns window with pd asserted and one running
 tran 10p 900n 0
@@ -47,6 +47,28 @@ let vq = v(bbqp) - v(bbqn)
 wrdata mixer.txt vrf irf vi vq
 let tran_points = length(time)
 print tran_points
+
+* Switch gate of phase 0 in the running window (its 200th pulse, about
+* 530 ns), edges from 10 to 90 %. Each edge is found from its half-swing
+* crossing, because the other phases kick the low gate past 10 % at ss_hot.
+let low = 0.1 * v(vdd)[0]
+let half = 0.5 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
+meas tran lo_up WHEN v(xmix.g0)=$&half RISE=200
+meas tran lo_down WHEN v(xmix.g0)=$&half FALL=1 TD=$&lo_up
+let lo_up_from = lo_up - 60e-12
+let lo_down_from = lo_down - 60e-12
+meas tran lo_up_low WHEN v(xmix.g0)=$&low RISE=1 TD=$&lo_up_from
+meas tran lo_up_high WHEN v(xmix.g0)=$&high RISE=1 TD=$&lo_up_from
+meas tran lo_down_high WHEN v(xmix.g0)=$&high FALL=1 TD=$&lo_down_from
+meas tran lo_down_low WHEN v(xmix.g0)=$&low FALL=1 TD=$&lo_down_from
+let lo_rise = lo_up_high - lo_up_low
+let lo_fall = lo_down_low - lo_down_high
+let lo_width = lo_down - lo_up
+let lo_rise_ps = lo_rise * 1e12
+let lo_fall_ps = lo_fall * 1e12
+let lo_duty_pct = 100 * lo_width * 2.4325e9
+print lo_rise_ps lo_fall_ps lo_duty_pct
 .endc
 
 .end

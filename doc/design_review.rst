@@ -5,7 +5,7 @@ ophrys-tank design review
 1 Findings
 ==========
 
-The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). Run D is ``signoff run --release`` on both configurations on commit 514c58f (extracted core, with the low-gain shunt drawn), and run E is ``make crossings`` (``tune``, ``trimmed`` and ``main`` at the seven crossings) on the same commit. Run I is ``signoff run`` of both configurations on commit fc3cc4e (extracted core, with the matched bias and the raised band), run J is ``make crossings`` on commit 86c6fae, which holds the same circuits, run K is ``signoff run --release`` of both configurations on commit 86c6fae, and run N is ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic`` on the same commit. The rows R10 to R14 come from the review of the first cut, R15 and R16 from the review of the drawn core, L1 to L4 from the review of the low-gain change and B1 to B5 from the review of the margins change; D1 records the design chosen for low gain.
+The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). Run D is ``signoff run --release`` on both configurations on commit 514c58f (extracted core, with the low-gain shunt drawn), and run E is ``make crossings`` (``tune``, ``trimmed`` and ``main`` at the seven crossings) on the same commit. Run I is ``signoff run`` of both configurations on commit fc3cc4e (extracted core, with the matched bias and the raised band), run J is ``make crossings`` on commit 86c6fae, which holds the same circuits, run K is ``signoff run --release`` of both configurations on commit 86c6fae, and run N is ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic`` on the same commit. The rows R10 to R14 come from the review of the first cut, R15 and R16 from the review of the drawn core, L1 to L4 from the review of the low-gain change B1 to B5 from the review of the margins change and M1 to M5 from the review of the passive quadrature mixer; D1 records the design chosen for low gain. For the mixer, run O is ``signoff run signoff/ophrys_rx.toml -j 4`` on commit 9d8433a (extracted LNA core, mixer schematic) and run P is ``make rx-band`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,28 @@ The plan of the macro was reviewed before design by reading it against the speci
      - medium-low
      - As B3: the reference's small device runs at the pair's current per square and length.
      - ``gain_low`` at the four corners in run I and the seven crossings in run J: 2.31 dB of spread (-2.90 to -0.59 dB), within the 2.5 dB target (3.21 dB in runs D and E). The resistor corner moves it 0.87 to 1.08 dB (crossings document, section 3).
+   * - M1
+     - The mixer's gain and input equations held only near zero IF. With C_bb sized for a 20 MHz baseband pole (5 to 9 pF), Zin at 7.5 MHz falls to about 1.4 kOhm and the LNA's gain into the mixer falls 0.8 to 1.6 dB against the model load.
+     - high
+     - Both equations budgeted with Y_BB = 1/R_L + j 2 pi f C_bb. The simulated mixer then showed that the hold capacitor matters less than the LO pulse: the switches conduct for less than 25 % of the period, so Zin near the LO is about 1.5 times the equation's value. C_bb was cut from 2.5 to 1.2 pF a node (2.5 pF cost 0.8 dB at 12.5 MHz at ss_hot), the switches are 2.8 um (about 480 Ohm at tt, 270 Ohm at ff_cold, in place of the 550 to 600 and 315 Ohm first planned), and a 40 fF MIM a side brings the mixer's input capacitance to the model's 100 fF.
+     - ``receiver`` row lna_into_mixer in run O: +0.06 dB at tt, +0.88 dB at ss_hot, +0.46 dB at ss_cold and -0.86 dB at ff_cold. ``mixer`` prints Zin from 2.5 to 30 MHz: 2.53 kOhm and 88 fF at 7.5 MHz at tt, 1.59 kOhm at ff_cold and 4.84 kOhm at ss_hot.
+   * - M2
+     - Two receiver transients a corner would push CI past 30 minutes, at 5 to 7.5 minutes a transient.
+     - high
+     - One two-tone transient a corner carries every receiver row. The model-load reference is an AC analysis of a second circuit in the same ngspice session. The planted fault and the mismatch row sit on the mixer's own short bench. One corner was timed first: 103,000 points took 12 min, so the configuration runs at reltol 1e-3 (78,000 points, gain within 0.02 dB and IIP3 within 0.25 dB of reltol 1e-4 at tt), beside the LNA's configurations in ``make check``.
+     - The runtime document, section 5, and ``.ci/run`` on a clean clone.
+   * - M3
+     - With Q on the delayed phase, a tone above a low-side LO lands at -IF in I + jQ, so reading the wanted tone at +IF would fail a correct mixer and pass the 90/270 swap.
+     - medium
+     - The wanted bins are -7.5 and -12.5 MHz and the images +7.5 and +12.5 MHz. ``ophrys/baseband.py`` is tested with a synthetic quadrature pair of known sign in both orders.
+     - ``tests/test_baseband.py``. The planted swap of the 90 and 270 degree phases at the Q switches is caught by the ``mixer_image`` row of the mixer's short bench in run O. ``receiver`` row image in run O: 80.3 dB or more at every corner.
+   * - M4
+     - The LO power counted only the switch gates, about 0.3 mW.
+     - medium
+     - The whole chain's CV^2 f is budgeted, against 2.5 mW at tt. The chain of each phase runs at a fan-out near 2 for 103 ps pulses.
+     - ``receiver`` row lo_power in run O: 2.27 mW at tt (1.70 mW at ss_hot, 1.69 mW at ss_cold and 2.75 mW at ff_cold, printed).
+   * - M5
+     - A noisy Zin at the LNA's output would count the mixer's noise twice and leave out the baseband nodes' own noise.
+     - low
+     - The estimate adds to the LNA's two-port noise factor (mixer model quiet) the switch term 4kT (R_L || 2 R_sw) of the baseband nodes, referred to the source through the gain from the source EMF to I. R_sw comes from a DC probe of the mixer with phases 0 and 180 held closed, in the reference circuit.
+     - ``receiver`` row nf_estimate (printed, gates nothing) in run O: 5.22 dB at tt, 7.29 dB at ss_hot, 5.47 dB at ss_cold and 3.63 dB at ff_cold.

@@ -80,6 +80,15 @@ Each failure met while the macro was built is listed with its cause and its fix.
    * - Raising the band with a 3.24 um unit (3.32, 3.27 and 3.26 um for bits 0 to 2) and 19 fixed unit pairs put code 8 at 2.376 GHz at tt, but left a span of only 8.09 % at ff_cold (``tune`` at four corners, extracted core).
      - At ff_cold the largest step is about f0 times the span over 6.45, so with that step held under 36 MHz a higher band can only be bought with span. The capacitance that does not track the MIM (about 0.38 pF a side) is largest in proportion there, where the MIM is low.
      - A 3.28 um unit (3.36, 3.31 and 3.30 um for bits 0 to 2) with the same 19 pairs gives back 16 MHz of band for span: code 8 at 2.359 GHz at tt, a span of 8.17 % and a largest step of 34.69 MHz at ff_cold. A 3.32 um unit reached 8.24 % but put code 8 at 2.343 GHz, 0.35 MHz inside the centre row. The three sizes are compared in the table below.
+   * - The receiver's gain at ss_hot read 11.46 dB at 12.5 MHz with the first mixer (2.3 um switches, about 590 Ohm at tt as first planned, 2.5 pF hold capacitors), against 14 dB (``receiver`` bench, one run a corner, extracted LNA).
+     - The switches reach 1.17 kOhm at ss_hot, and the LO chain's pulses there conducted for only 18 % of the period. The hold capacitors then set a baseband pole that cost 1.5 dB between 7.5 and 12.5 MHz.
+     - Switches of 4 um with a chain sized for wider pulses lifted ss_hot to 15.42 dB but pulled the mixer's input down to 1.33 kOhm at ff_cold, where the LNA then read 1.55 dB under its gain into the model load. 2.8 um switches with 1.2 pF hold capacitors meet both rows (15.56 dB at ss_hot, -0.86 dB at ff_cold in run O).
+   * - The first LO chain widened its 25 % input pulse to 27 to 31.5 % at the switch gates, and a chain retuned without junction areas narrowed ss_hot to 21.8 % once the areas were given.
+     - Each stage's rising and falling delays differ, the difference adds along the chain, and the pulse of 103 ps is short against stages that run at ss_hot's slow edges.
+     - Every stage runs at a fan-out near 2, with junction areas on every device. The chain now gives 24.6 % at ss_hot and 27.8 to 28.7 % elsewhere. The duty target is missed and listed (section 4).
+   * - The mixer's input capacitance read about 52 fF a side against the 100 fF of the model load, which moved the LNA's gain into the mixer by up to 0.6 dB through the tank's tuning.
+     - The switches, their wiring and the coupling MIM's bottom-plate estimate make about 60 fF, and the trim centres the tank with 100 fF.
+     - A 40 fF MIM from each input to vss brings the mixer to 88 to 97 fF at 7.5 MHz.
 
 The three unit sizes tried with 19 fixed unit pairs gave the figures below, from ``signoff sim signoff/ophrys_tank.toml tune`` at the four corners on the extracted core of commit fc3cc4e with the sizes changed. The bits stayed within 0.4 % of their binary weights in every case, and 3.28 um is kept.
 
@@ -136,6 +145,19 @@ The unit side is in um, the frequencies in GHz, the span in percent and the step
    * - After the shunt was added, the ``main`` bench's low-gain windows read the gain before the bias had settled from the hg change.
      - The switch follows hg within a gate delay, but the sink bias settles in 60 to 110 ns after hg falls (supply current within 2 %).
      - The low-gain windows open 700 ns after hg falls, and the settling is printed at every corner (the hg event of the settle post-processing).
+   * - The mixer's short bench stopped with a singular matrix at rfn.
+     - The negative side's source resistor ended on a node of its own rather than on the pin.
+     - The resistor ends on rfn.
+   * - The mixer's power-down window read only about 40 dB under the running gain.
+     - The window followed the running one, and the held baseband charge decayed into it with the 30 ns time constant of the next stage.
+     - pd is asserted over the first window and released at 450 ns, so the baseband starts empty. The drop now reads over 200 dB.
+   * - The receiver transient took 12 min at tt for 103,000 points, with the trim sweep and the reference's AC beside it.
+     - Device evaluation of the extracted LNA (624 MOS, 1.5 ms an iteration) sets the time, at 4.7 iterations a point at reltol 1e-4. KLU gave no gain over Sparse 1.3, and tanh-edged LO sources saved only 23 %.
+     - The receiver's configuration runs at reltol 1e-3 (78,000 points, 29,000 iterations in place of 48,000 for the first 50 ns, gain within 0.02 dB and IIP3 within 0.25 dB of reltol 1e-4 at tt), and ``make check`` runs it beside the LNA's configurations.
+   * - A ``setcirc 1`` after sourcing the reference circuit left the session on the reference.
+     - ngspice numbers its circuits newest first, so the circuit loaded first is number 2.
+     - The receiver deck returns with ``setcirc 2``.
+
 
 3 Layout failures
 =================
@@ -174,6 +196,8 @@ The figures below are missed on the extracted core in run I (``signoff run`` on 
 - The tuning span is 7.93 % and 7.94 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 % (run J, 7.85 % and 7.86 % in run E). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.70 and 35.72 MHz in the same run, against 36 MHz, so a wider span there has no step margin to take.
 - The gate drive is 1.54 at ff_cold in run I, under the 1.6 target, while it is 1.65 at tt and 1.73 at ss_hot (``trimmed`` bench).
 - The noise figure stretch row of 4 dB at tt reads 4.27 dB in run I. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
+- The mixer's LO chain gives a switch-gate pulse of 24.6 to 28.7 % of the period at half swing against the design target of 25 +- 2 %, and rising edges of 35.7 ps at ss_cold and 38.4 ps at ss_hot against 30 ps (the ``mixer`` bench's stretch rows lo_duty and lo_rise, ``signoff sim signoff/ophrys_rx.toml mixer`` at the four corners on commit 9d8433a with the edge measurement added after run O). A narrower pulse at the other corners would narrow ss_hot further, where it cost 3 dB of receiver gain.
+- The mixer's switches are 2.8 um, about 480 Ohm at tt and 270 Ohm at ff_cold by a DC probe, in place of the 550 to 600 Ohm and 315 Ohm first planned. The rows that the plan's values were meant to hold, the receiver gain and the LNA's gain into the mixer, are met at every corner in run O.
 
 5 Corners run for the tank
 ==========================

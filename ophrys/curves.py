@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -170,29 +169,31 @@ def two_tone(run, out, start=100e-9, stop=300e-9, step=4e-12):
     save(figure, out / "two_tone.png")
 
 
-def receiver_band(values, out):
-    """Receiver gain to I against the RF tone, one curve a corner."""
-    if not values.is_file():
-        raise CurveError(f"{values}: no such file")
+def receiver_band(runs, out):
+    """Receiver gain to I against the RF tone, one curve a corner.
+
+    runs holds one folder a corner and shift (CORNER_shift_HZ), each with the
+    figures that the receiver bench printed into command.log.
+    """
     points = {}
-    with values.open() as handle:
-        for row in csv.DictReader(handle):
-            if row.get("bench") != "receiver" or row.get("figure") != "gain_i_if1_db":
-                continue
-            try:
-                shift = float(row["shift"])
-                gain = float(row["value"])
-            except (KeyError, ValueError):
-                raise CurveError(f"{values}: garbled row {row}") from None
-            points.setdefault(row["corner"], []).append((2.440e9 + shift, gain))
-    if not points:
-        raise CurveError(f"{values}: no receiver gain rows")
+    for folder in sorted(Path(runs).glob("*_shift_*")):
+        corner, shift = folder.name.rsplit("_shift_", 1)
+        log = folder / "command.log"
+        if not log.is_file():
+            raise CurveError(f"{log}: no such file")
+        gains = [line.split("=")[1] for line in log.read_text().splitlines()
+                 if line.startswith("gain_i_if1_db =")]
+        try:
+            point = (2.440e9 + float(shift), float(gains[-1]))
+        except (IndexError, ValueError):
+            raise CurveError(f"{log}: no gain_i_if1_db figure") from None
+        points.setdefault(corner, []).append(point)
 
     figure, axes = new_axes("RF tone (GHz)", "Gain to I (dB)")
     shade_band(axes)
     for corner in CORNERS:
-        if corner not in points:
-            raise CurveError(f"{values}: no receiver gain at {corner}")
+        if len(points.get(corner, [])) < 2:
+            raise CurveError(f"{runs}: fewer than 2 shifts at {corner}")
         frequency, gain = np.array(sorted(points[corner])).T
         axes.plot(frequency / 1e9, gain, marker="o", markersize=3, label=corner)
     axes.axhline(14, color="0.4", linewidth=0.8, linestyle="--")
@@ -208,7 +209,7 @@ def main(argv=None):
     parser.add_argument("run", help="the spec folder of a sign-off run")
     parser.add_argument("out", help="folder for the PNG files")
     parser.add_argument("--band", action="store_true",
-                        help="run is the values.csv of make rx-band; draw the receiver's band curve")
+                        help="run is the receiver folder of make rx-band; draw the band curve")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,16 @@
 # ophrys-tank
 
-ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for an IEEE 802.15.4 receiver. It takes the differential antenna signal through an off-chip balun and drives the passive quadrature mixer directly. Its input is a capacitor cross-coupled common-gate pair, so each input pin drives the source of its own transistor and, through a MIM capacitor, the gate of the opposite one. Cascoded NMOS sinks take the place of source inductors, and an LC tank of two lumped 4 nH coils and a 4-bit binary MIM bank sets the band. In low gain the sinks drop to half of the high-gain current and a res_high_po shunt is switched across the tank, so the low gain is set by a ratio of resistors. The tank code is set once on the tester by a trim procedure, and a 3-bit bias trim is held at code 4.
+ophrys-tank is the receiver front end of an IEEE 802.15.4 receiver on SKY130 at 2.44 GHz, delivered as two macros. `ophrys_tank` is a variable-gain low-noise amplifier. It takes the differential antenna signal through an off-chip balun and drives the mixer directly. Its input is a capacitor cross-coupled common-gate pair, so each input pin drives the source of its own transistor and, through a MIM capacitor, the gate of the opposite one. Cascoded NMOS sinks take the place of source inductors, and an LC tank of two lumped 4 nH coils and a 4-bit binary MIM bank sets the band. In low gain the sinks drop to half of the high-gain current and a res_high_po shunt is switched across the tank, so the low gain is set by a ratio of resistors. The tank code is set once on the tester by a trim procedure, and a 3-bit bias trim is held at code 4.
+
+`ophrys_mixer` is a double-balanced passive quadrature mixer behind the LNA. Eight nfet_01v8 switches, driven by four LO phases of 25 % duty through gated buffers, connect each LNA output in turn to the four baseband nodes through MIM coupling capacitors, and MIM hold capacitors keep each node's average. It carries no DC current, and its pd pin holds every LO phase low. The LNA's core is drawn and extracted. The mixer is still a schematic with estimated wire loads.
+
+```
+   balun    ophrys_tank                    ophrys_mixer                     next stage
+  antenna ->  inp/inn -> LNA core -> outp/outn -> 1 pF -> switches -> bbip/bbin (I) -> 10 kOhm, 0.5 pF
+               coils, bank, trim               lo0..lo270 -> buffers -> bbqp/bbqn (Q)
+```
+
+The LNA core is shown below.
 
 ```
                  vdd                 vdd
@@ -23,7 +33,7 @@ ophrys-tank is a 2.44 GHz variable-gain low-noise amplifier macro on SKY130 for 
 
 ## 1 Pins
 
-The macro has the pins below. Control pins are static CMOS levels at vdd.
+The LNA has the pins below. Control pins are static CMOS levels at vdd.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -33,6 +43,16 @@ The macro has the pins below. Control pins are static CMOS levels at vdd.
 | pd | input | power-down, 1 = every current off |
 | code3..code0 | input | tank code, 0 = least capacitance (highest frequency) |
 | trim2..trim0 | input | bias current trim, 4 = nominal, about 5 % a step |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+
+The mixer has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfp, rfn | input | RF from the LNA's outp and outn, DC at vdd, AC-coupled inside |
+| lo0, lo90, lo180, lo270 | input | LO phases of 25 % duty at CMOS levels, from the synthesizer's divider |
+| bbip, bbin, bbqp, bbqn | output | baseband I and Q, DC at the next stage's common mode (0.5 V) |
+| pd | input | power-down, 1 = every LO phase held low and every switch open |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## 2 Results
