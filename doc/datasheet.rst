@@ -28,7 +28,7 @@ The block diagram below shows the two halves of the signal path and the shared b
                     vss                 vss
       bias: constant-gm reference with start-up, 3-bit trim, vg replica, cascode bias, pd and hg decode
 
-The macro has no clocked logic. The pd and hg decode and the code drivers are static gates in the bias and bank blocks, so there is no logic bench or flow.
+The passive quadrature mixer that follows the LNA, ``ophrys_mixer``, is described in section 11. The macro has no clocked logic. The pd and hg decode and the code drivers are static gates in the bias and bank blocks, so there is no logic bench or flow.
 
 The table below gives the main figures at the typical corner (tt, 1.80 V, 27 C) on the extracted core, from run I (section 10).
 
@@ -403,9 +403,11 @@ K    86c6fae   ``signoff run --release`` of both configurations
 L    86c6fae   ``make low-gain``
 M    86c6fae   ``make records``
 N    86c6fae   ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic``
+O    9d8433a   ``signoff run signoff/ophrys_rx.toml -j 4`` (the receiver front end, section 11)
+P    9d8433a   ``make rx-band`` (the receiver's gain over the band, section 11.6)
 ===  ========  ==========================================================================
 
-Run K is the release. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, the LEF abstract, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 31 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 20 min 45 s of wall time and 123 core-minutes on 8 cores: 23 of 23 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (13.20 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.66 dB at ss_cold) and the coil loss placed in parallel by the model row (35.06 dB at ss_hot). The bank unit left off its switch is caught by LVS in the core's run. Every figure that run K wrote into its table of values equals the figure of run I within 0.1 %, so the figures of section 4 hold for both.
+Commit 9d8433a adds the mixer and the receiver's configuration and leaves the LNA's circuits and layout as in run K. Run K is the release of the LNA. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, the LEF abstract, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 31 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 20 min 45 s of wall time and 123 core-minutes on 8 cores: 23 of 23 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (13.20 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.66 dB at ss_cold) and the coil loss placed in parallel by the model row (35.06 dB at ss_hot). The bank unit left off its switch is caught by LVS in the core's run. Every figure that run K wrote into its table of values equals the figure of run I within 0.1 %, so the figures of section 4 hold for both.
 
 The table below gives the verdicts.
 
@@ -416,8 +418,110 @@ ophrys_core                SIGNOFF PASS           SIGNOFF PASS           SIGNOFF
 ophrys_tank                SIGNOFF PASS           SIGNOFF PASS           SIGNOFF PASS
 =========================  =====================  =====================  ==============
 
+``signoff/ophrys_rx.toml`` ended SIGNOFF PASS in run O, in 26 min 17 s of wall time on four workers beside ``make rx-band``: 9 of 9 rows met and the planted swap of the Q phases caught. It was not run with the release bars, because the mixer is not drawn yet and the pending list names it.
+
 CI runs ``make check``, which runs the same configurations without the release bars and prints the pending list. No row of the specification is open. The pending list holds the figures still missed that no locked row gates, each with its best figure:
 
 - The tuning span at the crossings of ss, 1.62 V and -40 C with cap low is 7.93 % with res low and 7.94 % with res high, against 8 % (run J). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.72 MHz, which leaves no room to widen the span.
 - The stretch row of the noise figure reads 4.27 dB against 4 dB at tt (run I).
 - The pair's gate drive reads 1.54 at ff_cold against the design target of 1.6 (run I). No row of the specification judges it.
+
+11 Passive quadrature mixer
+===========================
+
+11.1 Design
+-----------
+
+``ophrys_mixer`` is a double-balanced passive mixer with four LO phases of 25 % duty (0, 90, 180 and 270 degrees). Each RF input is connected in turn, one phase at a time, to the four baseband nodes through nfet_01v8 switches: rfp to bbip, bbqp, bbin and bbqn in phases 0, 90, 180 and 270, and rfn to bbin, bbqn, bbip and bbqp. Each baseband node is charged twice a period with the same sign, holds the average of the RF voltage over its window on a MIM hold capacitor and carries no DC current. The LNA's outputs sit at vdd, so the mixer takes them through 1 pF MIM coupling capacitors, and the switch side takes the next stage's common mode (0.5 V) through the closed switches. A 40 fF MIM from each input to vss brings the mixer's input capacitance to the 100 fF that the LNA's tank is centred with.
+
+Each LO phase is buffered by an AND gate (NAND and inverter) and two inverters, so the 25 % pulse reaches the switch gates as a pulse, not as its 75 % complement, and pd holds every gate low. The block files are ``cells/mixer_switches.spice``, ``cells/lo_drivers.spice`` and ``cells/ophrys_mixer.spice``, with estimated wire loads until the mixer is drawn.
+
+The table below gives the devices.
+
+=========================  =================================================  ==============================================
+Device                     Size                                               Purpose
+=========================  =================================================  ==============================================
+Switches, 8                nfet_01v8, 2.8 / 0.15 um                           480 Ohm at tt, 940 at ss_hot, 270 at ff_cold
+Coupling, 2                cap_mim_m3_1, 22 x 22 um                           about 1 pF a side
+Input trim, 2              cap_mim_m3_1, 4.3 x 4.3 um                         about 40 fF a side
+Hold, 4                    cap_mim_m3_1, 24 x 24 um                           about 1.2 pF a node
+Gate buffer, each phase    NAND 1.5/1.5, inverters 2.5/1.2, 6/2.5, 12/4.5 um  pfet/nfet widths, fan-out near 2
+=========================  =================================================  ==============================================
+
+The switch resistances are DC figures with the source at 0.5 V and the gate at vdd.
+
+With a switch resistance R_sw, a baseband admittance Y_BB = 1/R_L + j 2 pi f_IF C_BB a node and x = 2 R_sw Y_BB, the conversion gain is 0.90 / (1 + x) and the input impedance of each side is R_sw (1 + x) / (0.19 + x). The simulated switches conduct for less than their 25 %, because the gate must rise about 1.1 V above vss before a switch with its source at 0.5 V turns on, so the mixer's input reads about 1.5 times the equation's value at tt.
+
+11.2 Pins
+---------
+
+The mixer has the pins below.
+
+=======================  =========  ============================================================  ==============
+Pin                      Direction  Function                                                      Level
+=======================  =========  ============================================================  ==============
+rfp, rfn                 input      RF from the LNA's outp and outn, AC-coupled inside            about vdd
+lo0, lo90, lo180, lo270  input      LO phases of 25 % duty from the synthesizer's divider         CMOS
+bbip, bbin, bbqp, bbqn   output     baseband I and Q, into the next stage's virtual ground        0.5 V
+pd                       input      power-down, 1 = every LO phase held low, every switch open    CMOS
+vdd, vss                 supply     supply of the LO buffers, and ground                          1.62 to 1.98 V
+=======================  =========  ============================================================  ==============
+
+11.3 Benches
+------------
+
+The next stage is modelled on each baseband output as 10 kOhm into a 0.5 V virtual ground with 0.5 pF, and each LO phase comes from a 25 % pulse source with 30 ps edges through 200 Ohm. The receiver bench (``ophrys/rxbench.py``) runs one ngspice session a corner. A reference circuit, the extracted LNA with the bench balun and the 2 kOhm and 100 fF model load, is loaded second: it trims the tank code on the tester's criterion, gives the LNA's gain into the model load at 2.440 GHz by AC, the LNA's two-port noise figure with the load quiet, and R_sw from a DC probe of a second mixer with phases 0 and 180 held closed. The session then returns to the receiver (the extracted LNA at that code, the mixer and the next stage) and runs one two-tone transient: LO 2.4325 GHz, tones at 2.440 and 2.445 GHz at -25 dBm each, 100 ns of settling and a 400 ns window that holds whole periods of every tone, product and the LO on a 2.5 MHz grid. With Q on the delayed phase the wanted tones sit at -7.5 and -12.5 MHz in I + jQ and their images at +7.5 and +12.5 MHz. Each third-order product (IF 2.5 and 17.5 MHz) is referred to the input through the gain at its own IF, from a one-pole fit of 1/G^2 in f^2 through the two tones' gains. LO leakage is the power at the LO frequency in the 100 Ohm source resistance, on the antenna side of the balun's coupling.
+
+The mixer's own bench drives it from 570 Ohm a side (the LNA's output resistance without the mixer) with six small tones at 2.5 to 30 MHz above the LO. It holds pd asserted over a first 400 ns window and releases it at 450 ns for a second, and prints the input impedance of a side at each offset, the image rejection at 7.5 and 12.5 MHz, the conversion gain with and without pd, and the switch gate's edges and duty. Its image row is held in each of 10 fixed-seed mismatch samples at tt.
+
+11.4 Rows at every corner
+-------------------------
+
+The figures below come from run O (``signoff run signoff/ophrys_rx.toml -j 4`` on commit 9d8433a), on the extracted LNA core with its trimmed code and the mixer's schematic. The mixer's rows are the project's own. The configuration ended SIGNOFF PASS, and the planted swap of the 90 and 270 degree phases at the Q switches was caught by the mixer's image row (-58.4 to -39.2 dB over the 10 samples).
+
+=========================================================  =============  ========  ========  ========  ========  =====
+Row                                                        Limit          tt        ss_hot    ss_cold   ff_cold   Unit
+=========================================================  =============  ========  ========  ========  ========  =====
+Receiver gain to I, the smaller at IF 7.5 and 12.5 MHz     >= 14          16.95     15.56     15.66     18.41     dB
+Receiver gain to Q, the smaller at IF 7.5 and 12.5 MHz     >= 14          16.95     15.56     15.66     18.41     dB
+Receiver gain to I at IF 7.5 MHz                                          17.00     15.96     15.90     18.42     dB
+Image rejection in I + jQ                                  >= 25          95.4      80.3      80.3      82.5      dB
+LNA gain into the mixer less its gain into the model load  -1 to +1       +0.06     +0.88     +0.46     -0.86     dB
+LNA gain into the model load at 2.440 GHz (AC)                            18.87     18.51     18.22     20.84     dB
+Receiver IIP3, the worse product                           >= -12         -3.90     -9.28     -10.11    -0.56     dBm
+LO leakage at the antenna                                  <= -60         -129.4    -122.2    -122.3    -153.4    dBm
+LO supply power                                            <= 2.5 at tt   2.27      1.70      1.69      2.75      mW
+Gain drop with pd asserted and the LO running              >= 40          224.8     218.6     230.8     226.6     dB
+Noise figure, estimate                                                    5.22      7.29      5.47      3.63      dB
+Trimmed tank code                                                         4         1         1         9
+=========================================================  =============  ========  ========  ========  ========  =====
+
+The mixer's image rejection from 570 Ohm a side reads 75.7 dB at tt without mismatch and 38.3 to 58.0 dB over the 10 mismatch samples (limit 25 dB). The gain drop with pd asserted is read on the mixer's own bench, where the LNA is replaced by its output resistance, because a receiver transient with pd asserted would double the bench's time. The LNA's Thevenin source is the same in both states, so the ratio of the two baseband outputs is the drop of the receiver's gain, less the small rise of the LNA's gain into an open load. The leakage is set by mismatch, which the corner runs do not include.
+
+The noise figure is an estimate and gates nothing, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds to the LNA's two-port noise factor at 2.44 GHz, from .noise with the model load quiet, the baseband nodes' own term: each node carries 4kT (R_L || 2 R_sw), two nodes on I, referred to the source's 4kT 100 Ohm through the gain from the source EMF to I, taken as half the pin gain. A noisy input impedance at the LNA's output would count the same noise twice and is not used.
+
+11.5 Input impedance and LO drive
+---------------------------------
+
+The table below gives the mixer's input on its own bench (parallel resistance and capacitance of one side) and its switch-gate pulse. The impedance figures come from run O and the gate figures from ``signoff sim signoff/ophrys_rx.toml mixer`` at the four corners on commit b79f9e7, which added them.
+
+=====================================  ========  ========  ========  ========  =====
+Figure                                 tt        ss_hot    ss_cold   ff_cold   Unit
+=====================================  ========  ========  ========  ========  =====
+Input resistance at 7.5 MHz            2530      4844      3598      1589      Ohm
+Input capacitance at 7.5 MHz           87.5      92.9      94.5      80.2      fF
+Input resistance at 12.5 MHz           2485      4281      3358      1599      Ohm
+Conversion gain at 7.5 MHz             -1.53     -2.80     -1.99     -1.01     dB
+Gate pulse at half swing               27.8      24.6      28.7      28.1      %
+Gate rising edge, 10 to 90 %           29.3      38.4      35.7      23.6      ps
+Gate falling edge, 90 to 10 %          24.7      33.0      28.4      18.9      ps
+=====================================  ========  ========  ========  ========  =====
+
+The design targets of 25 +- 2 % for the pulse and 30 ps for the edges are missed at some corners and listed in the pending list. A narrower pulse at tt and at the cold corners would narrow ss_hot's further, where a pulse that kept the switches closed for 18 % of the period cost 3 dB of receiver gain.
+
+11.6 Gain over the band
+-----------------------
+
+The curve below gives the receiver's gain to I at IF 7.5 MHz with the LO and both tones moved together across the band (tone 1 at 2.405, 2.420, 2.440, 2.460 and 2.475 GHz), at the tank code that the trim picks for the band, from run P (``make rx-band`` on commit 9d8433a).
+
+.. image:: curves/receiver_band.png

@@ -196,7 +196,7 @@ The figures below are missed on the extracted core in run I (``signoff run`` on 
 - The tuning span is 7.93 % and 7.94 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 % (run J, 7.85 % and 7.86 % in run E). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.70 and 35.72 MHz in the same run, against 36 MHz, so a wider span there has no step margin to take.
 - The gate drive is 1.54 at ff_cold in run I, under the 1.6 target, while it is 1.65 at tt and 1.73 at ss_hot (``trimmed`` bench).
 - The noise figure stretch row of 4 dB at tt reads 4.27 dB in run I. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
-- The mixer's LO chain gives a switch-gate pulse of 24.6 to 28.7 % of the period at half swing against the design target of 25 +- 2 %, and rising edges of 35.7 ps at ss_cold and 38.4 ps at ss_hot against 30 ps (the ``mixer`` bench's stretch rows lo_duty and lo_rise, ``signoff sim signoff/ophrys_rx.toml mixer`` at the four corners on commit 9d8433a with the edge measurement added after run O). A narrower pulse at the other corners would narrow ss_hot further, where it cost 3 dB of receiver gain.
+- The mixer's LO chain gives a switch-gate pulse of 24.6 to 28.7 % of the period at half swing against the design target of 25 +- 2 %, and rising edges of 35.7 ps at ss_cold and 38.4 ps at ss_hot against 30 ps (the ``mixer`` bench's stretch rows lo_duty and lo_rise, ``signoff sim signoff/ophrys_rx.toml mixer`` at the four corners on commit b79f9e7, which added the edge measurement after run O). A narrower pulse at the other corners would narrow ss_hot further, where it cost 3 dB of receiver gain.
 - The mixer's switches are 2.8 um, about 480 Ohm at tt and 270 Ohm at ff_cold by a DC probe, in place of the 550 to 600 Ohm and 315 Ohm first planned. The rows that the plan's values were meant to hold, the receiver gain and the LNA's gain into the mixer, are met at every corner in run O.
 
 5 Corners run for the tank

@@ -46,3 +46,10 @@ On the same commit, outside CI: the ``main`` bench of ``make crossings`` at the 
 Run K, ``signoff run --release`` on commit 86c6fae on the 8-core development machine, took 20 min 45 s of wall time and 123 core-minutes for ``signoff/ophrys_tank.toml`` (the rows 1064 s, the three planted faults 180 s) and 31 s for ``signoff/ophrys_core.toml``. The rows now include ``trimmed`` with 10 mismatch samples at all four corners (40 runs, for the low-gain mismatch row and its high-gain stretch row) and ``bias`` with 20 samples, and the ``trim`` transient keeps 115,000 to 129,000 time points a corner. The ``main`` bench alone at ss_cold and tt on two workers took 6 min 9 s of wall time on commit 89db12f.
 
 On the same commit, outside CI: ``make crossings`` (run J, three benches at seven crossings) took 8 min 34 s of wall time on seven workers, ``make low-gain`` (run L) 5 min 6 s on four workers, and the ``bias`` bench with 20 samples at four corners on the schematic (run N) 33 s on two workers.
+
+5 Receiver front end
+====================
+
+The receiver's configuration adds two benches. The ``receiver`` bench keeps about 78,000 time points a corner at reltol 1e-3 on the extracted LNA (113,000 at reltol 1e-4, where the tt corner alone took 14 min 26 s beside other runs). Device evaluation sets its time: the extracted core holds 624 MOS devices, an iteration costs about 1.5 ms, and KLU runs no faster than Sparse 1.3. ``signoff sim signoff/ophrys_rx.toml receiver --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4`` took 10 min 2 s of wall time on the circuits of commit 9d8433a. The ``mixer`` bench keeps about 140,000 points and takes about 40 s a run. The configuration runs it at the four corners, in 10 mismatch samples at tt and again in the 10 samples under the planted fault.
+
+Run O, ``signoff run signoff/ophrys_rx.toml -j 4`` on commit 9d8433a, took 26 min 17 s of wall time and 65 core-minutes while ``make rx-band`` ran beside it on 8 workers: the rows 1398 s and the planted fault 179 s. ``make check`` runs this configuration on four workers beside the LNA's two configurations, whose long benches leave cores idle.

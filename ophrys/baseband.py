@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from ophrys.post import PostError, distinct_times, load_table, phasors, tone_amplitudes
+from ophrys.post import PostError, distinct_times, load_table, phasors, print_figures, tone_amplitudes
 
 RECEIVER_COLUMNS = ("time", "vin", "vlna", "vi", "vq", "vant", "ilo")
 MIXER_COLUMNS = ("time", "vrf", "irf", "vi", "vq")
@@ -218,15 +218,7 @@ def run(arguments):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-    try:
-        figures = run(arguments)
-    except PostError as error:
-        print(f"baseband {arguments.kind}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return print_figures("baseband", parse_arguments, run, argv)
 
 
 if __name__ == "__main__":

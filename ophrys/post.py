@@ -398,17 +398,22 @@ def run(arguments):
     return measure_mu(arguments.file, arguments.z0, arguments.split)
 
 
-def main(argv=None):
-    arguments = parse_arguments(argv)
+def print_figures(label, parse, measure, argv):
+    """Parse argv, measure and print each figure, or print the error and fail."""
+    arguments = parse(argv)
     try:
-        figures = run(arguments)
+        figures = measure(arguments)
     except PostError as error:
-        print(f"post {arguments.kind}: {error}", file=sys.stderr)
+        print(f"{label} {arguments.kind}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         # Seven digits, so a figure just under its limit never prints as the limit
         print(f"{name} = {value:.7g}")
     return 0
+
+
+def main(argv=None):
+    return print_figures("post", parse_arguments, run, argv)
 
 
 if __name__ == "__main__":

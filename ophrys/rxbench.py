@@ -11,7 +11,8 @@ from pathlib import Path
 import scipy.constants
 
 from ophrys import baseband, post
-from ophrys.instrument import InstrumentError, run_ngspice
+from ophrys.instrument import InstrumentError, emf_peak, run_ngspice
+from ophrys.modelbench import BenchError, environment
 
 LO_HZ = 2.4325e9
 TONES_HZ = (2.440e9, 2.445e9)
@@ -32,22 +33,6 @@ RECORD_NAME = "receiver.txt"
 NOISE_NAME = "noise_twoport.txt"
 
 PRINTED = ("best_code", "gain_ref_db", "switch_ohm", "tran_points")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def emf_amplitude(tone_dbm):
-    """Peak differential EMF that makes tone_dbm available to a matched load."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (tone_dbm / 10))
 
 
 # ------------------------------------------------------------------------------
@@ -189,7 +174,7 @@ def main():
         # The whole channel, LO and tones, moves by shift for the band curve
         shift = float(os.environ.get("SIGNOFF_SHIFT", "0"))
 
-        amplitude = emf_amplitude(TONE_DBM)
+        amplitude = emf_peak(TONE_DBM)
         (run_dir / REFERENCE_NAME).write_text(reference_deck(header, netlist, root, shift))
         (run_dir / DECK_NAME).write_text(receiver_deck(header, netlist, root, amplitude, shift))
         log = run_ngspice(run_dir, DECK_NAME, LOG_NAME, None)

@@ -64,11 +64,6 @@ def test_printed_values_garbled_fails():
         rxbench.printed_values(log)
 
 
-def test_emf_of_minus_25_dbm():
-    # 50.3 mV of differential EMF makes -25 dBm available to 100 Ohm
-    assert rxbench.emf_amplitude(-25.0) == pytest.approx(0.0503, rel=2e-3)
-
-
 def test_printed_values_not_finite_fails():
     log = "best_code = 4\ngain_ref_db = nan\nswitch_ohm = 480\ntran_points = 1\n"
     with pytest.raises(rxbench.BenchError, match="gain_ref_db"):

@@ -85,6 +85,22 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 
 Every row of the specification is met on the extracted core at all four corners, the low-gain row also under device mismatch (-2.81 to -0.78 dB over 10 fixed-seed samples a corner). In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 2.31 dB, within the 2.5 dB design target. The trim picks codes 1 to 9 at every corner and crossing, none of them an end code. The tuning span of 7.93 % at two crossings, the noise-figure stretch row missed at tt and the gate-drive target stand in `signoff/pending`, which CI prints. The core's area is 48280 um2.
 
+The receiver front end's figures below come from run O, `signoff run signoff/ophrys_rx.toml -j 4` on commit 9d8433a, with the extracted LNA core at its trimmed code and the mixer's schematic with estimated wire loads (marked schematic). The mixer's rows are the project's own, and the datasheet, section 11, gives the benches and methods.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Bench |
+|---|---|---|---|---|---|---|---|
+| Receiver gain to I and Q, the smaller at IF 7.5 and 12.5 MHz (schematic mixer) | >= 14 | 16.95 | 15.56 | 15.66 | 18.41 | dB | receiver |
+| Image rejection in I + jQ (schematic mixer) | >= 25 | 95.4 | 80.3 | 80.3 | 82.5 | dB | receiver |
+| LNA gain into the mixer less its gain into the model load (schematic mixer) | -1 to +1 | +0.06 | +0.88 | +0.46 | -0.86 | dB | receiver |
+| Receiver IIP3, each IM3 product referred through the gain at its own IF (schematic mixer) | >= -12 | -3.90 | -9.28 | -10.11 | -0.56 | dBm | receiver |
+| LO leakage at the antenna side of the balun (schematic mixer) | <= -60 | -129.4 | -122.2 | -122.3 | -153.4 | dBm | receiver |
+| LO supply power (schematic mixer) | <= 2.5 at tt | 2.27 | 1.70 | 1.69 | 2.75 | mW | receiver |
+| Gain drop with pd asserted and the LO running (schematic mixer) | >= 40 | 224.8 | 218.6 | 230.8 | 226.6 | dB | mixer |
+| Mixer image rejection from 570 Ohm a side, least of 10 mismatch samples (schematic mixer) | >= 25 | 38.3 | | | | dB | mixer |
+| Receiver noise figure, an estimate from .noise and the switch term (schematic mixer) | | 5.22 | 7.29 | 5.47 | 3.63 | dB | receiver |
+
+Every receiver row is met at all four corners. The LO drivers' pulse-width and edge targets are missed at some corners and stand in `signoff/pending`, with the mixer's layout, which is not drawn yet.
+
 ## 3 Layout
 
 The core is drawn from the kit's device generators by Magic scripts in `layout/`: one Tcl file a block (bias, pair and sinks, bank and fixed tank, low-gain shunt), a short file of shared drawing helpers and a top file that places the blocks. It is clean in KLayout's and Magic's DRC and matches its schematic in LVS. It measures 150.6 x 320.6 um (48280 um2). The tuning bank sits at the top with its p and n halves mirrored about the centre line and a column of switches between them, the shunt under it with its switch on the centre line, the common-gate pair and its sinks in the middle, and the bias generator at the bottom, inside a substrate ring. The outputs are labelled on met5 for the coils, the inputs on met3 at the left and right edges, and the control pins on met2 and met3. `layout/xor.py` compares the blocks of two drawn cores layer by layer in KLayout; the datasheet, section 9, gives its result against the layout before the low-gain change.
@@ -93,9 +109,9 @@ The core is drawn from the kit's device generators by Magic scripts in `layout/`
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), and `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core. Four planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row), the low-gain shunt's switch driven by the wrong phase of the decode (the gain row) and the coil's loss resistor placed in parallel (the model row).
+The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Three configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core, and `signoff/ophrys_rx.toml` judges the receiver front end, the extracted LNA core with the mixer's schematic, against the project's own rows. Five planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row), the low-gain shunt's switch driven by the wrong phase of the decode (the gain row), the coil's loss resistor placed in parallel (the model row) and the 90 and 270 degree LO phases swapped at the mixer's Q switches (the mixer's image row).
 
-The release bars, `signoff run --release`, were run on commit 86c6fae (run K), which holds the circuits and layout of run I: both `signoff/ophrys_core.toml` (with the LEF abstract checked) and `signoff/ophrys_tank.toml` ended SIGNOFF PASS, the latter in 20 min 45 s of wall time on 8 cores.
+The release bars, `signoff run --release`, were run on commit 86c6fae (run K), which holds the circuits and layout of run I: both `signoff/ophrys_core.toml` (with the LEF abstract checked) and `signoff/ophrys_tank.toml` ended SIGNOFF PASS, the latter in 20 min 45 s of wall time on 8 cores. `signoff/ophrys_rx.toml` ended SIGNOFF PASS in run O. It has not been run with the release bars, because the mixer's layout is still pending.
 
 The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
 
@@ -103,9 +119,9 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 
 `make` installs the Python dependencies into `build/venv` and runs the main job, the typical-corner `trimmed` bench, printing its figures.
 
-`make check` runs the tests, draws the layout, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is the command that CI runs.
+`make check` runs the tests, draws the layout, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. The receiver's configuration runs on four workers beside the LNA's two, and its log follows theirs. It is the command that CI runs.
 
-`make layout` writes `build/layout/ophrys_core.gds` and its LEF abstract `build/layout/ophrys_core.lef` (pins with their directions, the rest of the metal as obstruction, the outline as large as the GDS), which `signoff/ophrys_core.toml` judges, and `make layout-png` draws `doc/layout.png` from it. Outside CI, `make crossings` runs the crossings, `make records` runs the model's long records over supply, temperature and bank mismatch and writes their tables into `doc/`, `make low-gain` runs IIP3 in low gain, and `make plots` draws the datasheet's curves from the data of the last `make check`.
+`make layout` writes `build/layout/ophrys_core.gds` and its LEF abstract `build/layout/ophrys_core.lef` (pins with their directions, the rest of the metal as obstruction, the outline as large as the GDS), which `signoff/ophrys_core.toml` judges, and `make layout-png` draws `doc/layout.png` from it. Outside CI, `make crossings` runs the crossings, `make records` runs the model's long records over supply, temperature and bank mismatch and writes their tables into `doc/`, `make low-gain` runs IIP3 in low gain, `make plots` draws the datasheet's curves from the data of the last `make check`, and `make rx-band` runs the receiver bench with the LO and tones moved across the band at the four corners (20 transients, about 45 minutes on 8 cores) and draws `doc/curves/receiver_band.png`.
 
 `make views` runs the `stability` bench on the extracted macro at the four corners and writes Touchstone files of its differential two-port, port 1 from inp to inn and port 2 from outp to outn, with the mixer load on the outputs, referred to 100 Ohm from 0.1 to 10 GHz: `build/views/ophrys_tank_MODE_CORNER.s2p`, in high gain (`hg`) and in low gain (`lg`) at the code that the bench trims in high gain, at tt, ss_hot, ss_cold and ff_cold. `ophrys/views.py` converts the bench's Y parameters with scikit-rf and states the corner, the mode and the code in each file's comment lines; the target fails when a corner's file or code is missing. The 100 Ohm reference at the outputs is far below the mixer's input, so S21 is not the gain into the mixer (about 0.2 dB at tt against 19 dB). The bench's frequency grid has 50 points a decade, so each file ends at the grid's first point at or above 10 GHz (10.02 GHz) and has only two points in the band's neighbourhood (2.40 and 2.52 GHz). It takes about 45 s once the layout is drawn.
 
@@ -113,11 +129,11 @@ The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$P
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block, the core `ophrys_core` and the macro `ophrys_tank`, and the core's pins as a Verilog module for the chip's top netlist |
+| cells | one SPICE subcircuit a block, the core `ophrys_core`, the macro `ophrys_tank` and the mixer `ophrys_mixer`, and the core's pins as a Verilog module for the chip's top netlist |
 | layout | the Magic scripts of the core, one a block with shared helpers and a top file, the script that draws its picture and the block XOR |
 | crossings | the configuration of the crossings |
 | benches | the ngspice decks and their shared surroundings |
-| ophrys | measurements, the trim procedure and its ngspice instrument, the model and its bench, the long records, the datasheet plots and the Touchstone views |
+| ophrys | measurements, the receiver's bench and its baseband measurements, the trim procedure and its ngspice instrument, the model and its bench, the long records, the datasheet plots and the Touchstone views |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the Python code, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | doc | datasheet with its curves, results, design review, failures, crossings and run time |
