@@ -10,7 +10,8 @@ Xmix  rfp rfn lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn pd vddlo 0  ophrys_mixer
 * Source
 * ------------------------------------------------------------------------------
 * The LNA's output without the mixer: 570 Ohm a side, DC at vdd. Small tones
-* above the LO, on a 2.5 MHz grid so the 400 ns windows are coherent.
+* above the LO, on a 1.25 MHz grid, so the 800 ns running window is coherent
+* and the 400 ns power-down window holds whole periods of the 7.5 MHz tone.
 .param tone_amp=20m
 Vdd     vdd   0    {vdd}
 Ep      emfp  vdd  s  0   0.5
@@ -18,7 +19,8 @@ En      emfn  vdd  s  0  -0.5
 Rsp     emfp  srcp  570
 Rsn     emfn  rfn   570
 Vip     srcp  rfp  0
-Vt1     s   t1  dc 0  sin(0 {tone_amp} {lo_freq + 2.5meg})
+Vt0     s   t0  dc 0  sin(0 {tone_amp} {lo_freq + 1.25meg})
+Vt1     t0  t1  dc 0  sin(0 {tone_amp} {lo_freq + 2.5meg})
 Vt2     t1  t2  dc 0  sin(0 {tone_amp} {lo_freq + 5meg})
 Vt3     t2  t3  dc 0  sin(0 {tone_amp} {lo_freq + 7.5meg})
 Vt4     t3  t4  dc 0  sin(0 {tone_amp} {lo_freq + 12.5meg})
@@ -38,8 +40,8 @@ set wr_singlescale
 set wr_vecnames
 save rfp rfn bbip bbin bbqp bbqn i(Vip) xmix.g0 vdd
 
-* 50 ns to settle, one 400 ns window with pd asserted and one running
-tran 10p 900n 0
+* 50 ns to settle, a 400 ns window with pd asserted and an 800 ns one running
+tran 10p 1300n 0
 let vrf = v(rfp) - v(rfn)
 let irf = i(Vip)
 let vi = v(bbip) - v(bbin)

@@ -472,7 +472,7 @@ vdd, vss                 supply     supply of the LO buffers, and ground        
 
 The next stage is modelled on each baseband output as 10 kOhm into a 0.5 V virtual ground with 0.5 pF, and each LO phase comes from a 25 % pulse source with 30 ps edges through 200 Ohm. The receiver bench (``ophrys/rxbench.py``) runs one ngspice session a corner. A reference circuit, the extracted LNA with the bench balun and the 2 kOhm and 100 fF model load, is loaded second: it trims the tank code on the tester's criterion, gives the LNA's gain into the model load at 2.440 GHz by AC, the LNA's two-port noise figure with the load quiet, and R_sw from a DC probe of a second mixer with phases 0 and 180 held closed. The session then returns to the receiver (the extracted LNA at that code, the mixer and the next stage) and runs one two-tone transient: LO 2.4325 GHz, tones at 2.440 and 2.445 GHz at -25 dBm each, 100 ns of settling and a 400 ns window that holds whole periods of every tone, product and the LO on a 2.5 MHz grid. With Q on the delayed phase the wanted tones sit at -7.5 and -12.5 MHz in I + jQ and their images at +7.5 and +12.5 MHz. Each third-order product (IF 2.5 and 17.5 MHz) is referred to the input through the gain at its own IF, from a one-pole fit of 1/G^2 in f^2 through the two tones' gains. LO leakage is the power at the LO frequency in the 100 Ohm source resistance, on the antenna side of the balun's coupling.
 
-The mixer's own bench drives it from 570 Ohm a side (the LNA's output resistance without the mixer) with six small tones at 2.5 to 30 MHz above the LO. It holds pd asserted over a first 400 ns window and releases it at 450 ns for a second, and prints the input impedance of a side at each offset, the image rejection at 7.5 and 12.5 MHz, the conversion gain with and without pd, and the switch gate's edges and duty. Its image row is held in each of 10 fixed-seed mismatch samples at tt.
+The mixer's own bench drives it from 570 Ohm a side (the LNA's output resistance without the mixer) with seven small tones at 1.25 to 30 MHz above the LO. It holds pd asserted over a first 400 ns window and releases it at 450 ns for a second window of 800 ns, and prints the input impedance of a side at each offset, the image rejection at 7.5 and 12.5 MHz, the conversion gain with and without pd, and the switch gate's edges and duty. Its image row is held in each of 10 fixed-seed mismatch samples at tt.
 
 11.4 Rows at every corner
 -------------------------
@@ -503,7 +503,7 @@ The noise figure is an estimate and gates nothing, because ngspice has no period
 11.5 Input impedance and LO drive
 ---------------------------------
 
-The table below gives the mixer's input on its own bench (parallel resistance and capacitance of one side) and its switch-gate pulse. The impedance figures come from run O and the gate figures from ``signoff sim signoff/ophrys_rx.toml mixer`` at the four corners on commit b79f9e7, which added them.
+The table below gives the mixer's input on its own bench (parallel resistance and capacitance of one side) and its switch-gate pulse. The impedance figures come from run O, whose bench had a 400 ns running window and no tone at 1.25 MHz (the input reads 2511 Ohm and 81 fF there at tt on the present bench), and the gate figures from ``signoff sim signoff/ophrys_rx.toml mixer`` at the four corners on commit b79f9e7, which added them.
 
 =====================================  ========  ========  ========  ========  =====
 Figure                                 tt        ss_hot    ss_cold   ff_cold   Unit
