@@ -525,3 +525,5 @@ The design targets of 25 +- 2 % for the pulse and 30 ps for the edges are missed
 The curve below gives the receiver's gain to I at IF 7.5 MHz with the LO and both tones moved together across the band (tone 1 at 2.405, 2.420, 2.440, 2.460 and 2.475 GHz), at the tank code that the trim picks for the band, from run P (``make rx-band`` on commit 9d8433a).
 
 .. image:: curves/receiver_band.png
+
+Over the band and the four corners (20 transients) the receiver's gain to I and Q, the smaller of the two tones, reads 15.29 dB or more (ss_hot with tone 1 at 2.475 GHz), the LNA's gain into the mixer stays within -0.89 and +0.92 dB of its gain into the model load, the IIP3 reads -10.15 dBm or more, the image rejection 73.3 dB or more and the LO leakage -120.9 dBm or less. The run took 46 min of wall time on 8 workers, and ``make rx-band`` reports an error because ``signoff sim`` holds the LO power row, which is judged at tt only, at every corner (2.79 mW at ff_cold).
