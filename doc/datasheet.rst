@@ -404,7 +404,7 @@ L    86c6fae   ``make low-gain``
 M    86c6fae   ``make records``
 N    86c6fae   ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic``
 O    9d8433a   ``signoff run signoff/ophrys_rx.toml -j 4`` (the receiver front end, section 11)
-P    9d8433a   ``make rx-band`` (the receiver's gain over the band, section 11.6)
+P    9d8433a   ``make rx-band`` (the receiver's gain over the band, section 11.6), started on this commit
 ===  ========  ==========================================================================
 
 Commit 9d8433a adds the mixer and the receiver's configuration and leaves the LNA's circuits and layout as in run K. Run K is the release of the LNA. ``signoff/ophrys_core.toml`` judges the drawn core alone (DRC, LVS, extraction, the LEF abstract, its tuning span at four corners and the planted bank fault) and ended SIGNOFF PASS in 31 s. ``signoff/ophrys_tank.toml`` judges every row on the whole macro with the extracted core and ended SIGNOFF PASS in 20 min 45 s of wall time and 123 core-minutes on 8 cores: 23 of 23 specification and project rows met, and the three planted faults caught, Cc returned to its own source by the gain row (13.20 dB at ss_cold), the shunt's switch driven by the wrong phase of the decode by the gain row (1.66 dB at ss_cold) and the coil loss placed in parallel by the model row (35.06 dB at ss_hot). The bank unit left off its switch is caught by LVS in the core's run. Every figure that run K wrote into its table of values equals the figure of run I within 0.1 %, so the figures of section 4 hold for both.
@@ -522,7 +522,7 @@ The design targets of 25 +- 2 % for the pulse and 30 ps for the edges are missed
 11.6 Gain over the band
 -----------------------
 
-The curve below gives the receiver's gain to I at IF 7.5 MHz with the LO and both tones moved together across the band (tone 1 at 2.405, 2.420, 2.440, 2.460 and 2.475 GHz), at the tank code that the trim picks for the band, from run P (``make rx-band`` on commit 9d8433a).
+The curve below gives the receiver's gain to I at IF 7.5 MHz with the LO and both tones moved together across the band (tone 1 at 2.405, 2.420, 2.440, 2.460 and 2.475 GHz), at the tank code that the trim picks for the band, from run P (``make rx-band``, started on commit 9d8433a). The circuits did not change during the run, but the runs that started after the receiver deck dropped its KLU option (commit b79f9e7) ran on Sparse 1.3.
 
 .. image:: curves/receiver_band.png
 

@@ -5,7 +5,7 @@ ophrys-tank design review
 1 Findings
 ==========
 
-The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). Run D is ``signoff run --release`` on both configurations on commit 514c58f (extracted core, with the low-gain shunt drawn), and run E is ``make crossings`` (``tune``, ``trimmed`` and ``main`` at the seven crossings) on the same commit. Run I is ``signoff run`` of both configurations on commit fc3cc4e (extracted core, with the matched bias and the raised band), run J is ``make crossings`` on commit 86c6fae, which holds the same circuits, run K is ``signoff run --release`` of both configurations on commit 86c6fae, and run N is ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic`` on the same commit. The rows R10 to R14 come from the review of the first cut, R15 and R16 from the review of the drawn core, L1 to L4 from the review of the low-gain change B1 to B5 from the review of the margins change and M1 to M5 from the review of the passive quadrature mixer; D1 records the design chosen for low gain. For the mixer, run O is ``signoff run signoff/ophrys_rx.toml -j 4`` on commit 9d8433a (extracted LNA core, mixer schematic) and run P is ``make rx-band`` on the same commit.
+The plan of the macro was reviewed before design by reading it against the specification and the locked rows, and a second set of cases was raised later on the power-down sequence. The table below keeps every finding with its failing case, its severity, the fix that the circuit or benches carry, and the run or test that covers it. Figures name their run: run A is ``signoff run signoff/ophrys_tank.toml`` on commit ac08168 (schematic), and run B is ``make signoff`` on commit 3252e8a (extracted core), and run C is ``make check`` on commit 1017cca (extracted core, with the model and the trim in the time domain). Run D is ``signoff run --release`` on both configurations on commit 514c58f (extracted core, with the low-gain shunt drawn), and run E is ``make crossings`` (``tune``, ``trimmed`` and ``main`` at the seven crossings) on the same commit. Run I is ``signoff run`` of both configurations on commit fc3cc4e (extracted core, with the matched bias and the raised band), run J is ``make crossings`` on commit 86c6fae, which holds the same circuits, run K is ``signoff run --release`` of both configurations on commit 86c6fae, and run N is ``signoff sim signoff/ophrys_tank.toml bias --corner tt,ss_hot,ss_cold,ff_cold --samples 20 --schematic`` on the same commit. The rows R10 to R14 come from the review of the first cut, R15 and R16 from the review of the drawn core, L1 to L4 from the review of the low-gain change B1 to B5 from the review of the margins change and M1 to M5 from the review of the passive quadrature mixer; D1 records the design chosen for low gain. For the mixer, run O is ``signoff run signoff/ophrys_rx.toml -j 4`` on commit 9d8433a (extracted LNA core, mixer schematic) and run P is ``make rx-band``, started on the same commit.
 
 .. list-table::
    :header-rows: 1
