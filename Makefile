@@ -74,13 +74,14 @@ check: deps test layout signoff
 test: deps
 	python3 -m pytest -q -p no:cacheprovider tests
 
-# The receiver's four transients run beside the LNA's configurations, which
-# leave cores idle during their long benches. Its log is printed when it ends.
+# The receiver's configuration runs beside the LNA's, at a lower priority, so
+# it takes the cores that their long benches leave idle and the rest once
+# they end. Its log is printed when it ends.
 RX_CONFIG := signoff/ophrys_rx.toml
 
 signoff: deps
 	@mkdir -p build
-	@signoff run $(RX_CONFIG) -j 4 > build/signoff-rx.log 2>&1 & rx=$$!; \
+	@nice -n 10 signoff run $(RX_CONFIG) -j 4 > build/signoff-rx.log 2>&1 & rx=$$!; \
 	status=0; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml|$(RX_CONFIG)) continue ;; esac; \
