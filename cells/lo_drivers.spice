@@ -32,7 +32,7 @@ XNpre    pre    and    vss    vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1
 +        ad=0.725  as=0.725  pd=5.58   ps=5.58
 * The pulse is 103 ps wide, so every stage runs at a fan-out near 2 to keep
 * its edges short against it. The chain still narrows the pulse at ss_hot
-* (24.6 % at half swing) and widens it elsewhere (27.8 to 28.7 %). A narrower
+* (24.8 % at half swing) and widens it elsewhere (27.9 to 29.2 %). A narrower
 * chain setting left ss_hot's switches closed for 18 % of the period and cost
 * 3 dB of receiver gain there.
 
@@ -40,8 +40,8 @@ XPout    gate   pre    vdd    vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=2
 +        ad=1.74   as=3.48   pd=12.58  ps=25.16
 XNout    gate   pre    vss    vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15  nf=2
 +        ad=0.653  as=1.305  pd=5.08   ps=10.16
-* edges of 36 ps rising and 28 ps falling (10 to 90 %) at ss_cold, 38 and
-* 33 ps at ss_hot, into two switch gates and the LO track
+* edges of 36 ps rising and 28 ps falling (10 to 90 %) at ss_cold, 39 and
+* 34 ps at ss_hot, into two switch gates and the LO track
 
 .ends
 

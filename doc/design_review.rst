@@ -159,13 +159,13 @@ The plan of the macro was reviewed before design by reading it against the speci
    * - M2
      - Two receiver transients a corner would push CI past 30 minutes, at 5 to 7.5 minutes a transient.
      - high
-     - One two-tone transient a corner carries every receiver row. The model-load reference is an AC analysis of a second circuit in the same ngspice session. The planted fault and the mismatch row sit on the mixer's own short bench. One corner was timed first: 103,000 points took 12 min, so the configuration runs at reltol 1e-3 (78,000 points, gain within 0.02 dB and IIP3 within 0.25 dB of reltol 1e-4 at tt), beside the LNA's configurations in ``make check``.
+     - One two-tone transient a corner carries every receiver row. The model-load reference is an AC analysis of a second circuit in the same ngspice session. The planted fault and the mismatch row sit on the mixer's own short bench. One corner was timed first: 103,000 points took 12 min, so the configuration runs at reltol 1e-3 (78,000 points, gain within 0.02 dB and IIP3 within 0.25 dB of reltol 1e-4 at tt). CI on commit 71df7c2 still took 37 min 36 s, so the LO phases became smooth pulses without breakpoints (50,000 points) and the configuration runs at a lower priority beside the LNA's configurations (failures document, section 2).
      - The runtime document, section 5, and ``.ci/run`` on a clean clone.
    * - M3
      - With Q on the delayed phase, a tone above a low-side LO lands at -IF in I + jQ, so reading the wanted tone at +IF would fail a correct mixer and pass the 90/270 swap.
      - medium
      - The wanted bins are -7.5 and -12.5 MHz and the images +7.5 and +12.5 MHz. ``ophrys/baseband.py`` is tested with a synthetic quadrature pair of known sign in both orders.
-     - ``tests/test_baseband.py``. The planted swap of the 90 and 270 degree phases at the Q switches is caught by the ``mixer_image`` row of the mixer's short bench in run O. ``receiver`` row image in run O: 80.3 dB or more at every corner.
+     - ``tests/test_baseband.py``. The planted swap of the 90 and 270 degree phases at the Q switches is caught by the ``mixer_image`` row of the mixer's short bench in run O, and by its row without mismatch, ``mixer_image_corners``, from commit be66bf9. ``receiver`` row image in run O: 80.3 dB or more at every corner.
    * - M4
      - The LO power counted only the switch gates, about 0.3 mW.
      - medium

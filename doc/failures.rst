@@ -85,7 +85,7 @@ Each failure met while the macro was built is listed with its cause and its fix.
      - Switches of 4 um with a chain sized for wider pulses lifted ss_hot to 15.42 dB but pulled the mixer's input down to 1.33 kOhm at ff_cold, where the LNA then read 1.55 dB under its gain into the model load. 2.8 um switches with 1.2 pF hold capacitors meet both rows (15.56 dB at ss_hot, -0.86 dB at ff_cold in run O).
    * - The first LO chain widened its 25 % input pulse to 27 to 31.5 % at the switch gates, and a chain retuned without junction areas narrowed ss_hot to 21.8 % once the areas were given.
      - Each stage's rising and falling delays differ, the difference adds along the chain, and the pulse of 103 ps is short against stages that run at ss_hot's slow edges.
-     - Every stage runs at a fan-out near 2, with junction areas on every device. The chain now gives 24.6 % at ss_hot and 27.8 to 28.7 % elsewhere. The duty target is missed and listed (section 4).
+     - Every stage runs at a fan-out near 2, with junction areas on every device. The chain now gives 24.8 % at ss_hot and 27.9 to 29.2 % elsewhere (run Q). The duty target is missed and listed (section 4).
    * - The mixer's input capacitance read about 52 fF a side against the 100 fF of the model load, which moved the LNA's gain into the mixer by up to 0.6 dB through the tank's tuning.
      - The switches, their wiring and the coupling MIM's bottom-plate estimate make about 60 fF, and the trim centres the tank with 100 fF.
      - A 40 fF MIM from each input to vss brings the mixer to 88 to 97 fF at 7.5 MHz.
@@ -152,11 +152,14 @@ The unit side is in um, the frequencies in GHz, the span in percent and the step
      - The window followed the running one, and the held baseband charge decayed into it with the 30 ns time constant of the next stage.
      - pd is asserted over the first window and released at 450 ns, so the baseband starts empty. The drop now reads over 200 dB.
    * - The receiver transient took 12 min at tt for 103,000 points, with the trim sweep and the reference's AC beside it.
-     - Device evaluation of the extracted LNA (624 MOS, 1.5 ms an iteration) sets the time, at 4.7 iterations a point at reltol 1e-4. KLU gave no gain over Sparse 1.3, and tanh-edged LO sources saved only 23 %.
+     - Device evaluation of the extracted LNA (624 MOS, 1.5 ms an iteration) sets the time, at 4.7 iterations a point at reltol 1e-4. KLU gave no gain over Sparse 1.3, and tanh-edged LO sources saved 23 % of the time over the first 50 ns (they were taken up later, see below).
      - The receiver's configuration runs at reltol 1e-3 (78,000 points, 29,000 iterations in place of 48,000 for the first 50 ns, gain within 0.02 dB and IIP3 within 0.25 dB of reltol 1e-4 at tt), and ``make check`` runs it beside the LNA's configurations.
    * - A ``setcirc 1`` after sourcing the reference circuit left the session on the reference.
      - ngspice numbers its circuits newest first, so the circuit loaded first is number 2.
      - The receiver deck returns with ``setcirc 2``.
+   * - ``.ci/run`` on a clean clone of commit 71df7c2 took 37 min 36 s, against 30 min, with all three configurations ended SIGNOFF PASS. The LNA's rows took 1932 s in place of about 1064 s.
+     - ``make check`` ran the receiver's configuration on four workers at the LNA's priority, so twelve simulations shared eight cores. Each receiver transient kept 78,000 points, most of them at the 16 breakpoints a period of the LO's pulse sources, and the planted fault reran the ten mismatch samples of the mixer.
+     - The LO phases are smooth pulses, a B-source with tanh edges of 24 ps from 10 to 90 % (as the 30 ps ramp's), so the transient keeps 50,000 points (receiver gain within 0.02 dB and the LNA's gain into the mixer within 0.02 dB of the pulse sources at tt and ss_hot). The receiver's configuration runs at nice 10 on four workers with its transients listed first, and the fault is aimed at the mixer's image row without mismatch, which reruns four runs. ``.ci/run`` on a clean clone of commit be66bf9 (run Q) then took 29 min 19 s.
 
 
 3 Layout failures
@@ -196,7 +199,7 @@ The figures below are missed on the extracted core in run I (``signoff run`` on 
 - The tuning span is 7.93 % and 7.94 % at the crossings of ss, 1.62 V and -40 C with cap low, against 8 % (run J, 7.85 % and 7.86 % in run E). The crossings of ff, 1.98 V and -40 C with cap high reach a largest step of 35.70 and 35.72 MHz in the same run, against 36 MHz, so a wider span there has no step margin to take.
 - The gate drive is 1.54 at ff_cold in run I, under the 1.6 target, while it is 1.65 at tt and 1.73 at ss_hot (``trimmed`` bench).
 - The noise figure stretch row of 4 dB at tt reads 4.27 dB in run I. The sinks were already made quieter (section 1), and a longer bottom device needs headroom that the 1.62 V supply does not leave.
-- The mixer's LO chain gives a switch-gate pulse of 24.6 to 28.7 % of the period at half swing against the design target of 25 +- 2 %, and rising edges of 35.7 ps at ss_cold and 38.4 ps at ss_hot against 30 ps (the ``mixer`` bench's stretch rows lo_duty and lo_rise, ``signoff sim signoff/ophrys_rx.toml mixer`` at the four corners on commit b79f9e7, which added the edge measurement after run O). A narrower pulse at the other corners would narrow ss_hot further, where it cost 3 dB of receiver gain.
+- The mixer's LO chain gives a switch-gate pulse of 24.8 to 29.2 % of the period at half swing against the design target of 25 +- 2 %, and rising edges of 35.9 ps at ss_cold and 38.9 ps at ss_hot against 30 ps (the ``mixer`` bench's stretch rows lo_duty and lo_rise in run Q, ``.ci/run`` on a clean clone of commit be66bf9). A narrower pulse at the other corners would narrow ss_hot further, where it cost 3 dB of receiver gain.
 - The mixer's switches are 2.8 um, about 480 Ohm at tt and 270 Ohm at ff_cold by a DC probe, in place of the 550 to 600 Ohm and 315 Ohm first planned. The rows that the plan's values were meant to hold, the receiver gain and the LNA's gain into the mixer, are met at every corner in run O.
 
 5 Corners run for the tank

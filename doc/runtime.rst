@@ -52,4 +52,4 @@ On the same commit, outside CI: ``make crossings`` (run J, three benches at seve
 
 The receiver's configuration adds two benches. The ``receiver`` bench keeps about 78,000 time points a corner at reltol 1e-3 on the extracted LNA (113,000 at reltol 1e-4, where the tt corner alone took 14 min 26 s beside other runs). Device evaluation sets its time: the extracted core holds 624 MOS devices, an iteration costs about 1.5 ms, and KLU runs no faster than Sparse 1.3. ``signoff sim signoff/ophrys_rx.toml receiver --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4`` took 10 min 2 s of wall time on the circuits of commit 9d8433a. The ``mixer`` bench kept about 140,000 points and took about 40 s a run in run O. Its running window was later lengthened to 800 ns for a tone at 1.25 MHz, which takes it to about 1 min a run. The configuration runs it at the four corners, in 10 mismatch samples at tt and again in the 10 samples under the planted fault.
 
-Run O, ``signoff run signoff/ophrys_rx.toml -j 4`` on commit 9d8433a, took 26 min 17 s of wall time and 65 core-minutes while ``make rx-band`` ran beside it on 8 workers: the rows 1398 s and the planted fault 179 s. ``make check`` runs this configuration on four workers beside the LNA's two configurations, whose long benches leave cores idle.
+Run O, ``signoff run signoff/ophrys_rx.toml -j 4`` on commit 9d8433a, took 26 min 17 s of wall time and 65 core-minutes while ``make rx-band`` ran beside it on 8 workers: the rows 1398 s and the planted fault 179 s. ``.ci/run`` on a clean clone of commit 71df7c2, with this configuration on four workers at the LNA's priority, took 37 min 36 s, and the LNA's rows took 1932 s in place of about 1064 s. The LO phases then became smooth pulses, which cut the receiver transient to 50,000 points (8 min at tt with one other corner beside it), and ``make check`` now runs the receiver's configuration at nice 10 on four workers beside the LNA's two configurations, so it takes the cores that their long benches leave idle. Run Q, ``.ci/run`` on a clean clone of commit be66bf9 with an empty HOME, then took 29 min 19 s of wall time on 8 cores, with all three configurations ended SIGNOFF PASS: the LNA's rows took 1418 s and its faults 238 s, and the receiver's rows 1637 s and its fault 49 s beside them.

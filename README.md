@@ -85,19 +85,20 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 
 Every row of the specification is met on the extracted core at all four corners, the low-gain row also under device mismatch (-2.81 to -0.78 dB over 10 fixed-seed samples a corner). In low gain the sinks keep half of the high-gain current and a res_high_po shunt is switched across the tank, so the gain follows the ratio of the shunt to the bias reference's resistor. Over the four corners and the seven crossings of `doc/crossings.rst` the low-gain gain spreads 2.31 dB, within the 2.5 dB design target. The trim picks codes 1 to 9 at every corner and crossing, none of them an end code. The tuning span of 7.93 % at two crossings, the noise-figure stretch row missed at tt and the gate-drive target stand in `signoff/pending`, which CI prints. The core's area is 48280 um2.
 
-The receiver front end's figures below come from run O, `signoff run signoff/ophrys_rx.toml -j 4` on commit 9d8433a, with the extracted LNA core at its trimmed code and the mixer's schematic with estimated wire loads (marked schematic). The mixer's rows are the project's own, and the datasheet, section 11, gives the benches and methods.
+The receiver front end's figures below come from run Q, `.ci/run` on a clean clone of commit be66bf9, with the extracted LNA core at its trimmed code and the mixer's schematic with estimated wire loads (marked schematic). The mixer's rows are the project's own, and the datasheet, section 11, gives the benches and methods.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Bench |
 |---|---|---|---|---|---|---|---|
-| Receiver gain to I and Q, the smaller at IF 7.5 and 12.5 MHz (schematic mixer) | >= 14 | 16.95 | 15.56 | 15.66 | 18.41 | dB | receiver |
-| Image rejection in I + jQ (schematic mixer) | >= 25 | 95.4 | 80.3 | 80.3 | 82.5 | dB | receiver |
-| LNA gain into the mixer less its gain into the model load (schematic mixer) | -1 to +1 | +0.06 | +0.88 | +0.46 | -0.86 | dB | receiver |
-| Receiver IIP3, each IM3 product referred through the gain at its own IF (schematic mixer) | >= -12 | -3.90 | -9.28 | -10.11 | -0.56 | dBm | receiver |
-| LO leakage at the antenna side of the balun (schematic mixer) | <= -60 | -129.4 | -122.2 | -122.3 | -153.4 | dBm | receiver |
-| LO supply power (schematic mixer) | <= 2.5 at tt | 2.27 | 1.70 | 1.69 | 2.75 | mW | receiver |
-| Gain drop with pd asserted and the LO running (schematic mixer) | >= 40 | 224.8 | 218.6 | 230.8 | 226.6 | dB | mixer |
-| Mixer image rejection from 570 Ohm a side, least of 10 mismatch samples (schematic mixer) | >= 25 | 38.3 | | | | dB | mixer |
-| Receiver noise figure, an estimate from .noise and the switch term (schematic mixer) | | 5.22 | 7.29 | 5.47 | 3.63 | dB | receiver |
+| Receiver gain to I and Q, the smaller at IF 7.5 and 12.5 MHz (schematic mixer) | >= 14 | 16.97 | 15.62 | 15.68 | 18.47 | dB | receiver |
+| Image rejection in I + jQ (schematic mixer) | >= 25 | 100.5 | 79.8 | 79.6 | 82.9 | dB | receiver |
+| LNA gain into the mixer less its gain into the model load (schematic mixer) | -1 to +1 | +0.08 | +0.90 | +0.45 | -0.81 | dB | receiver |
+| Receiver IIP3, each IM3 product referred through the gain at its own IF (schematic mixer) | >= -12 | -3.99 | -9.20 | -10.05 | -0.89 | dBm | receiver |
+| LO leakage at the antenna side of the balun (schematic mixer) | <= -60 | -130.3 | -122.0 | -123.0 | -132.5 | dBm | receiver |
+| LO supply power (schematic mixer) | <= 2.5 at tt | 2.27 | 1.70 | 1.69 | 2.76 | mW | receiver |
+| Gain drop with pd asserted and the LO running (schematic mixer) | >= 40 | 237.8 | 221.3 | 237.9 | 245.5 | dB | mixer |
+| Mixer image rejection from 570 Ohm a side (schematic mixer) | >= 25 | 74.8 | 60.5 | 63.0 | 76.1 | dB | mixer |
+| Mixer image rejection, least of 10 mismatch samples (schematic mixer) | >= 25 | 39.2 | | | | dB | mixer |
+| Receiver noise figure, an estimate from .noise and the switch term (schematic mixer) | | 5.21 | 7.27 | 5.46 | 3.63 | dB | receiver |
 
 Every receiver row is met at all four corners. The LO drivers' pulse-width and edge targets are missed at some corners and stand in `signoff/pending`, with the mixer's layout, which is not drawn yet.
 
@@ -111,7 +112,7 @@ The core is drawn from the kit's device generators by Magic scripts in `layout/`
 
 The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/ophrys_tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Three configurations are run: `signoff/ophrys_core.toml` judges the drawn core alone (DRC, LVS, extraction, its tuning span and a planted layout fault), `signoff/ophrys_tank.toml` judges every row on the whole macro with the extracted core, and `signoff/ophrys_rx.toml` judges the receiver front end, the extracted LNA core with the mixer's schematic, against the project's own rows. Five planted faults are caught: a bank unit left off its switch (LVS), Cc returned to its own source (the gain row), the low-gain shunt's switch driven by the wrong phase of the decode (the gain row), the coil's loss resistor placed in parallel (the model row) and the 90 and 270 degree LO phases swapped at the mixer's Q switches (the mixer's image row).
 
-The release bars, `signoff run --release`, were run on commit 86c6fae (run K), which holds the circuits and layout of run I: both `signoff/ophrys_core.toml` (with the LEF abstract checked) and `signoff/ophrys_tank.toml` ended SIGNOFF PASS, the latter in 20 min 45 s of wall time on 8 cores. `signoff/ophrys_rx.toml` ended SIGNOFF PASS in run O. It has not been run with the release bars, because the mixer's layout is still pending.
+The release bars, `signoff run --release`, were run on commit 86c6fae (run K), which holds the circuits and layout of run I: both `signoff/ophrys_core.toml` (with the LEF abstract checked) and `signoff/ophrys_tank.toml` ended SIGNOFF PASS, the latter in 20 min 45 s of wall time on 8 cores. `signoff/ophrys_rx.toml` ended SIGNOFF PASS in run O and in run Q. It has not been run with the release bars, because the mixer's layout is still pending. Run Q, `.ci/run` on a clean clone of commit be66bf9 with an empty HOME, passed in 29 min 19 s with all three configurations ended SIGNOFF PASS and 227 tests passed.
 
 The tools used are ngspice, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
 
