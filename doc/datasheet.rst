@@ -478,7 +478,7 @@ The mixer's own bench drives it from 570 Ohm a side (the LNA's output resistance
 11.4 Rows at every corner
 -------------------------
 
-The figures below come from run Q (``.ci/run`` on a clean clone of commit be66bf9), on the extracted LNA core with its trimmed code and the mixer's schematic. The mixer's rows are the project's own. The configuration ended SIGNOFF PASS, and the planted swap of the 90 and 270 degree phases at the Q switches was caught by the mixer's image row without mismatch (-81.8 to -71.0 dB at the four corners). Run O, on commit 9d8433a with pulse sources for the LO, gave every figure within 0.1 dB of these (0.35 dB for IIP3) and also ended SIGNOFF PASS.
+The figures below come from run Q (``.ci/run`` on a clean clone of commit be66bf9), on the extracted LNA core with its trimmed code and the mixer's schematic. The mixer's rows are the project's own. The configuration ended SIGNOFF PASS, and the planted swap of the 90 and 270 degree phases at the Q switches was caught by the mixer's image row without mismatch (-81.8 to -71.0 dB at the four corners). Run O, on commit 9d8433a with pulse sources for the LO, gave the receiver gains and the LNA's gain into the mixer within 0.1 dB of these and the IIP3 within 0.35 dB, and also ended SIGNOFF PASS.
 
 =========================================================  =============  ========  ========  ========  ========  =====
 Row                                                        Limit          tt        ss_hot    ss_cold   ff_cold   Unit

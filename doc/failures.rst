@@ -159,7 +159,7 @@ The unit side is in um, the frequencies in GHz, the span in percent and the step
      - The receiver deck returns with ``setcirc 2``.
    * - ``.ci/run`` on a clean clone of commit 71df7c2 took 37 min 36 s, against 30 min, with all three configurations ended SIGNOFF PASS. The LNA's rows took 1932 s in place of about 1064 s.
      - ``make check`` ran the receiver's configuration on four workers at the LNA's priority, so twelve simulations shared eight cores. Each receiver transient kept 78,000 points, most of them at the 16 breakpoints a period of the LO's pulse sources, and the planted fault reran the ten mismatch samples of the mixer.
-     - The LO phases are smooth pulses, a B-source with tanh edges of 24 ps from 10 to 90 % (as the 30 ps ramp's), so the transient keeps 50,000 points (receiver gain within 0.02 dB and the LNA's gain into the mixer within 0.02 dB of the pulse sources at tt and ss_hot). The receiver's configuration runs at nice 10 on four workers with its transients listed first, and the fault is aimed at the mixer's image row without mismatch, which reruns four runs. ``.ci/run`` on a clean clone of commit be66bf9 (run Q) then took 29 min 19 s.
+     - The LO phases are smooth pulses, a B-source with tanh edges of 24 ps from 10 to 90 % (as the 30 ps ramp's), so the transient keeps 50,000 points (receiver gain within 0.07 dB and the LNA's gain into the mixer within 0.03 dB of the pulse sources at tt and ss_hot). The receiver's configuration runs at nice 10 on four workers with its transients listed first, and the fault is aimed at the mixer's image row without mismatch, which reruns four runs. ``.ci/run`` on a clean clone of commit be66bf9 (run Q) then took 29 min 19 s.
 
 
 3 Layout failures
